@@ -8,6 +8,7 @@ xlta2 x_wta1 c x_lta2 feedback_lta2 drive_lta2 gate_lta2 vdd 0 nb pb vgp rank_lt
 xwta2 x_lta1 x_lta2 x_wta2 feedback_wta2 drive_wta2 gate_wta2 vdd 0 nb pb vgp nc nb rank_wta
 xdecoder tm0 tm1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 tm_decoder
 xtmux x_wta2 x_lta1 x_wta1 x_lta2 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 tbus vdd 0 tmux
+xwires x_lta1 x_wta1 x_lta2 x_wta2 nb pb vgp nc 0 wire_loads
 
 * Tian probes: a series source from the driving node, and a current into it
 vfollow_lta1 x_lta1 feedback_lta1 dc 0 ac 0

@@ -39,10 +39,4 @@ xreplica_nc NC NC offset VSS sg13_lv_nmos w=4u l=1u
 * w=0.5u l=3u 135 mV.
 xoffset offset NC VGP VSS sg13_lv_nmos w=2u l=1u
 
-* wire estimates
-Cwire_nb NB VSS 50f
-Cwire_pb PB VSS 50f
-Cwire_vgp VGP VSS 50f
-Cwire_nc NC VSS 50f
-
 .ends bias

@@ -5,6 +5,19 @@
 .include tmux.sp
 .include tm_decoder.sp
 
+* Wire estimates between the cells. The drawn cells carry their own extracted wiring, so only the wires that
+* join them are estimated here.
+.subckt wire_loads MIN_AB MAX_AB MIN_MAXAB_C OUT NB PB VGP NC VSS
+Cwire_min_ab MIN_AB VSS 20f
+Cwire_max_ab MAX_AB VSS 20f
+Cwire_min_maxab_c MIN_MAXAB_C VSS 20f
+Cwire_out OUT VSS 20f
+Cwire_nb NB VSS 50f
+Cwire_pb PB VSS 50f
+Cwire_vgp VGP VSS 50f
+Cwire_nc NC VSS 50f
+.ends wire_loads
+
 .subckt darmedianvoter A B C OUT TBUS TM0 TM1 IBIAS VDD VSS
 xbias IBIAS VDD VSS nb pb vgp nc bias
 
@@ -19,4 +32,6 @@ xwta2 min_ab min_maxab_c OUT OUT tail_wta2 tail_wta2 VDD VSS nb pb vgp nc nb ran
 * test access
 xdecoder TM0 TM1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VDD VSS tm_decoder
 xtmux OUT min_ab max_ab min_maxab_c sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 TBUS VDD VSS tmux
+
+xwires min_ab max_ab min_maxab_c OUT nb pb vgp nc VSS wire_loads
 .ends darmedianvoter

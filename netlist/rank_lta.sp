@@ -81,6 +81,4 @@ xfold_mirror TD fold VDD VDD sg13_lv_pmos w=1u l=0.5u
 xlead_cap drain3 lead cap_cmim w=11u l=11u
 xlead_res lead VSS VSS rhigh w=0.5u l=15u
 
-Cwire_x X VSS 20f
-
 .ends rank_lta

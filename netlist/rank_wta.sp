@@ -65,7 +65,6 @@ xmiller2 null2 gate2 cap_cmim w=11.5u l=11.5u
 xoutsink X NB VSS VSS sg13_lv_nmos w=8u l=40u ng=4
 * eight NB units, 4 uA more when NBX is tied to NB
 xoutextra X NBX VSS VSS sg13_lv_nmos w=16u l=40u ng=8
-Cwire_x X VSS 20f
 
 * tail loop
 * sized to put gate3 between the winner's gate at 2 uA and at 6 uA
