@@ -11,10 +11,6 @@ rsource_c source_c c 10k
 * bias current from the supply, so the supply current counts it
 ibias vdd ibias 1u
 
-* normal mode, OUT on the bus
-vtm0 tm0 0 0
-vtm1 tm1 0 0
-
 * ADC input and bond pad
 cout out 0 2p
 ctbus tbus 0 1p

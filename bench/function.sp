@@ -4,7 +4,12 @@
 * Levels follow the supply.
 .param low=0.3 middle={vdd/2} high={vdd-0.3}
 
-vsupply vdd 0 pwl(0 0 10u {vdd})
+* The first run ramps the supply from 0 with every rank output at 0 V. The later runs start with the
+* supply up and every rank output at 0 V, then at VDD, and must recover from either rail.
+.param supply_start=0 rank_start=0
+.csparam supply={vdd}
+vsupply vdd 0 pwl(0 {supply_start} 10u {vdd})
+.ic v(xvoter.min_ab)={rank_start} v(xvoter.max_ab)={rank_start} v(xvoter.min_maxab_c)={rank_start} v(out)={rank_start}
 
 * power-up 0 us, orderings from 20 us, stuck channel from 45 us, spikes at 63, 68 and 73 us
 vsource_a source_a 0 pwl(
@@ -28,7 +33,19 @@ vsource_c source_c 0 pwl(
 .control
 set wr_singlescale
 set wr_vecnames
-save v(source_a) v(source_b) v(source_c) v(out)
+set columns = ( v(vdd) v(source_a) v(source_b) v(source_c) v(a) v(b) v(c) v(out) v(xvoter.min_ab) v(xvoter.max_ab) v(xvoter.min_maxab_c) )
+save $columns
 tran 10n 78u 0 20n
-wrdata function.txt v(source_a) v(source_b) v(source_c) v(out)
+wrdata function.txt $columns
+
+alterparam supply_start=$&supply
+alterparam rank_start=0
+reset
+tran 10n 10u 0 20n
+wrdata function_rank_low.txt $columns
+
+alterparam rank_start=$&supply
+reset
+tran 10n 10u 0 20n
+wrdata function_rank_high.txt $columns
 .endc

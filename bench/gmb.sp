@@ -1,5 +1,6 @@
 * gmb: body transconductance against gate transconductance of a bulk-driven input device
 .include fixture.inc
+.include normal_mode.inc
 
 vsupply vdd 0 {vdd}
 vsource_a source_a 0 dc 0.4

@@ -1,5 +1,6 @@
 * held: one input held at 0 V or VDD while the other two cross the range
 .include fixture.inc
+.include normal_mode.inc
 .csparam supply={vdd}
 
 vsupply vdd 0 {vdd}

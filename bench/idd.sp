@@ -1,5 +1,6 @@
 * idd: supply current from a transient, IBIAS included
 .include fixture.inc
+.include normal_mode.inc
 
 vsupply vdd 0 {vdd}
 vsource_a source_a 0 dc 0.3

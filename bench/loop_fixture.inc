@@ -6,6 +6,7 @@ xlta1 a b x_lta1 feedback_lta1 drive_lta1 gate_lta1 vdd 0 nb pb vgp rank_lta
 xwta1 a b x_wta1 feedback_wta1 drive_wta1 gate_wta1 vdd 0 nb pb vgp nc 0 rank_wta
 xlta2 x_wta1 c x_lta2 feedback_lta2 drive_lta2 gate_lta2 vdd 0 nb pb vgp rank_lta
 xwta2 x_lta1 x_lta2 x_wta2 feedback_wta2 drive_wta2 gate_wta2 vdd 0 nb pb vgp nc nb rank_wta
+xpulldown tm0 tm1 vdd 0 tm_pulldown
 xdecoder tm0 tm1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 tm_decoder
 xtmux x_wta2 x_lta1 x_wta1 x_lta2 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 tbus vdd 0 tmux
 xwires x_lta1 x_wta1 x_lta2 x_wta2 nb pb vgp nc 0 wire_loads

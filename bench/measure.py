@@ -13,7 +13,14 @@ PICK_TOLERANCE = 0.02  # a pick is right within 20 mV of the median
 SETTLE_BAND = 0.005    # settling band
 SETTLED_WINDOW = 3e-6  # a window this long ends in a settled check
 SETTLED_HOLD = 1e-6    # OUT must stay in its band this long before the next step
+CELL_SETTLE = 2e-6     # a rank output is judged from this long after a channel moves
+RANGE_MARGIN = 0.25    # input range, 0.25 V to VDD-0.25 V
 CELLS = {"lta1": "min", "wta1": "max", "lta2": "min", "wta2": "max"}
+FIRST_STAGE = {"lta1": ("drain1", "drain2", "drain3"), "wta1": ("fold1", "fold2", "fold3"),
+               "lta2": ("drain1", "drain2", "drain3"), "wta2": ("fold1", "fold2", "fold3")}
+CELL_NODES = {"lta1": ("v(a)", "v(b)", "v(xvoter.min_ab)"), "wta1": ("v(a)", "v(b)", "v(xvoter.max_ab)"),
+              "lta2": ("v(xvoter.max_ab)", "v(c)", "v(xvoter.min_maxab_c)"),
+              "wta2": ("v(xvoter.min_ab)", "v(xvoter.min_maxab_c)", "v(out)")}
 
 
 class MeasureError(Exception):
@@ -123,15 +130,16 @@ def segments(time, *sources, still=1e-4):
     return found
 
 
-def wrong_picks(time, a, b, c, out, tolerance=PICK_TOLERANCE, window=SETTLED_WINDOW):
-    """(wrong picks, checks) over every stretch of still inputs.
+def wrong_picks(time, a, b, c, out, tolerance=PICK_TOLERANCE, window=SETTLED_WINDOW, supply=None):
+    """(wrong picks, checks) over every stretch of still inputs and supply.
 
     A long stretch is judged at its end, where OUT must be the median. A short one is a spike, and OUT must stay
     between the two channels that did not move into it.
     """
     inputs = np.vstack([a, b, c])
     wrong, checks = 0, 0
-    for start, end in segments(time, a, b, c):
+    still = (a, b, c) if supply is None else (a, b, c, supply)
+    for start, end in segments(time, *still):
         if time[end] - time[start] >= window:
             checks += 1
             wrong += abs(out[end] - median3(a[end], b[end], c[end])) > tolerance
@@ -146,6 +154,30 @@ def wrong_picks(time, a, b, c, out, tolerance=PICK_TOLERANCE, window=SETTLED_WIN
     if checks == 0:
         raise MeasureError("no stretch of still inputs to judge")
     return int(wrong), checks
+
+
+def cell_misses(time, channels, cells, supply, settle=CELL_SETTLE, tolerance=PICK_TOLERANCE, last_only=False):
+    """(misses, checks): each rank output against the minimum or maximum of its own inputs.
+
+    A cell is judged over every long stretch of still channels, from settle after the stretch starts (or over the
+    stretch's last SETTLED_HOLD when last_only), wherever its ideal output lies in the input range. cells maps a
+    name to (y1, y2, x, kind).
+    """
+    misses, checks = 0, 0
+    for start, end in segments(time, *channels):
+        if time[end] - time[start] < SETTLED_WINDOW:
+            continue
+        first = time[end] - SETTLED_HOLD if last_only else time[start] + settle
+        window = (time >= first) & (np.arange(len(time)) >= start) & (np.arange(len(time)) <= end)
+        for y1, y2, x, kind in cells.values():
+            ideal = np.minimum(y1, y2) if kind == "min" else np.maximum(y1, y2)
+            judged = window & (ideal >= RANGE_MARGIN) & (ideal <= supply - RANGE_MARGIN)
+            if judged.any():
+                checks += 1
+                misses += bool(np.any(np.abs(x - ideal)[judged] > tolerance))
+    if checks == 0:
+        raise MeasureError("no rank output to judge")
+    return misses, checks
 
 
 def settling_times(time, out, *sources, band=SETTLE_BAND):
@@ -224,12 +256,25 @@ def say(name, value):
 
 
 def function_bench(folder):
-    path = Path(folder) / "function.txt"
-    table = read_table(path)
-    a, b, c, out = (column(table, name, path) for name in ("v(source_a)", "v(source_b)", "v(source_c)", "v(out)"))
-    wrong, checks = wrong_picks(column(table, "time", path), a, b, c, out)
-    say("checks", checks)
-    say("wrong_picks", wrong)
+    """The main run, then the runs that start every rank output at 0 V and at VDD, judged at their end."""
+    total_wrong, total_misses = 0, 0
+    for run in ("function", "function_rank_low", "function_rank_high"):
+        path = Path(folder) / f"{run}.txt"
+        table = read_table(path)
+        time, supply = column(table, "time", path), column(table, "v(vdd)", path)
+        a, b, c, out = (column(table, name, path) for name in ("v(source_a)", "v(source_b)", "v(source_c)", "v(out)"))
+        cells = {cell: tuple(column(table, node, path) for node in CELL_NODES[cell]) + (CELLS[cell],)
+                 for cell in CELLS}
+        last_only = run != "function"
+        wrong, checks = wrong_picks(time, a, b, c, out, supply=supply)
+        misses, cell_checks = cell_misses(time, (a, b, c, supply), cells, supply, last_only=last_only)
+        say(f"{run}_checks", checks + cell_checks)
+        say(f"{run}_wrong_picks", wrong)
+        say(f"{run}_cell_misses", misses)
+        total_wrong += wrong
+        total_misses += misses
+    say("cell_misses", total_misses)
+    say("wrong_picks", total_wrong + total_misses)
 
 
 def dc_points(folder, pattern):
@@ -244,10 +289,28 @@ def dc_points(folder, pattern):
 
 
 def cell_errors(points):
-    nodes = {"lta1": ("v(a)", "v(b)", "v(xvoter.min_ab)"), "wta1": ("v(a)", "v(b)", "v(xvoter.max_ab)"),
-             "lta2": ("v(xvoter.max_ab)", "v(c)", "v(xvoter.min_maxab_c)"),
-             "wta2": ("v(xvoter.min_ab)", "v(xvoter.min_maxab_c)", "v(out)")}
-    return {cell: cell_error(*(points[node] for node in nodes[cell]), CELLS[cell]) for cell in CELLS}
+    return {cell: cell_error(*(points[node] for node in CELL_NODES[cell]), CELLS[cell]) for cell in CELLS}
+
+
+def headroom(folder, pattern):
+    """Per cell, the least of T less the first-stage nodes that balance, over every spaced point.
+
+    Those are the follower's node and the winning input's. A losing node sits at a rail or at T by design.
+    """
+    least = {}
+    for path in tables(folder, pattern):
+        table = read_table(path)
+        for cell, (first, second, follower) in FIRST_STAGE.items():
+            node = lambda name: column(table, f"v(xvoter.x{cell}.{name})", path)
+            y1, y2 = (column(table, name, path) for name in CELL_NODES[cell][:2])
+            winner_first = y1 < y2 if CELLS[cell] == "min" else y1 > y2
+            balancing = np.maximum(node(follower), np.where(winner_first, node(first), node(second)))
+            keep = np.abs(y1 - y2) >= SPACING
+            if keep.any():
+                least[cell] = min(least.get(cell, math.inf), float(np.min((node("t") - balancing)[keep])))
+    if set(least) != set(FIRST_STAGE):
+        raise MeasureError(f"no spaced point judges the headroom of {sorted(set(FIRST_STAGE) - set(least))}")
+    return least
 
 
 def dc_bench(folder):
@@ -256,6 +319,10 @@ def dc_bench(folder):
     say("sel_error_mv", 1e3 * error)
     for cell, errors in cell_errors(points).items():
         say(f"offset_{cell}_mv", 1e3 * worst_signed(errors))
+    margins = headroom(folder, "sweep_*.txt")
+    for cell, margin in margins.items():
+        say(f"t_headroom_{cell}_mv", 1e3 * margin)
+    say("t_headroom_min_mv", 1e3 * min(margins.values()))
 
 
 def mismatch_bench(folder):
@@ -303,6 +370,17 @@ def loop_bench(folder):
     say("crossover_max_mhz", 1e-6 * max(crossing for crossing, _ in follower.values()))
     say("crossover_min_mhz", 1e-6 * min(crossing for crossing, _ in follower.values()))
     say("tail_ugf_min_mhz", 1e-6 * min(crossing for crossing, _ in tail.values()))
+
+    # tail crossover against the cell's highest follower crossover, for information
+    ratios = {}
+    for cell in CELLS:
+        followers = [crossing for name, (crossing, _) in follower.items() if name.split("_")[1] == cell]
+        tails = [crossing for name, (crossing, _) in tail.items() if name.split("_")[1] == cell]
+        if not followers or not tails:
+            raise MeasureError(f"no loop case of {cell}")
+        ratios[cell] = min(tails) / max(followers)
+        say(f"tail_ratio_{cell}", ratios[cell])
+    say("tail_ratio_min", min(ratios.values()))
 
 
 def loop_bus_bench(folder):

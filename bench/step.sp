@@ -1,5 +1,6 @@
 * step: settling after 200 mV steps that change which input is the median
 .include fixture.inc
+.include normal_mode.inc
 
 * mirror=1 reflects every level about vdd/2, for the top of the range
 .param mirror=0

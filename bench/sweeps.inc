@@ -9,7 +9,8 @@ vsource_c source_c 0 dc 0.5
 set wr_singlescale
 set wr_vecnames
 set columns = ( v(source_a) v(source_b) v(source_c) v(a) v(b) v(c) v(out) v(xvoter.min_ab) v(xvoter.max_ab) v(xvoter.min_maxab_c) )
-save $columns
+set headroom = ( v(xvoter.xlta1.t) v(xvoter.xlta1.drain1) v(xvoter.xlta1.drain2) v(xvoter.xlta1.drain3) v(xvoter.xwta1.t) v(xvoter.xwta1.fold1) v(xvoter.xwta1.fold2) v(xvoter.xwta1.fold3) v(xvoter.xlta2.t) v(xvoter.xlta2.drain1) v(xvoter.xlta2.drain2) v(xvoter.xlta2.drain3) v(xvoter.xwta2.t) v(xvoter.xwta2.fold1) v(xvoter.xwta2.fold2) v(xvoter.xwta2.fold3) )
+save $columns $headroom
 
 let low = 0.25
 let high = supply - 0.25
@@ -30,17 +31,17 @@ while k < pairs
   alter vsource_b dc = $&first_level
   alter vsource_c dc = $&second_level
   dc vsource_a $&low $&high $&sweep_step
-  wrdata sweep_a_{$&k}.txt $columns
+  wrdata sweep_a_{$&k}.txt $columns $headroom
 
   alter vsource_a dc = $&first_level
   alter vsource_c dc = $&second_level
   dc vsource_b $&low $&high $&sweep_step
-  wrdata sweep_b_{$&k}.txt $columns
+  wrdata sweep_b_{$&k}.txt $columns $headroom
 
   alter vsource_a dc = $&first_level
   alter vsource_b dc = $&second_level
   dc vsource_c $&low $&high $&sweep_step
-  wrdata sweep_c_{$&k}.txt $columns
+  wrdata sweep_c_{$&k}.txt $columns $headroom
 
   let k = k + 1
 end

@@ -4,6 +4,7 @@
 .include rank_wta.sp
 .include tmux.sp
 .include tm_decoder.sp
+.include tm_pulldown.sp
 
 * Wire estimates between the cells. The drawn cells carry their own extracted wiring, so only the wires that
 * join them are estimated here.
@@ -30,6 +31,7 @@ xlta2 max_ab C min_maxab_c min_maxab_c tail_lta2 tail_lta2 VDD VSS nb pb vgp ran
 xwta2 min_ab min_maxab_c OUT OUT tail_wta2 tail_wta2 VDD VSS nb pb vgp nc nb rank_wta
 
 * test access
+xpulldown TM0 TM1 VDD VSS tm_pulldown
 xdecoder TM0 TM1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VDD VSS tm_decoder
 xtmux OUT min_ab max_ab min_maxab_c sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 TBUS VDD VSS tmux
 

@@ -2,11 +2,6 @@
 
 .subckt tm_decoder TM0 TM1 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 
-* pin pull-downs
-* long channel keeps the pull-down current near 1 uA with the pin at VDD
-xpulldown0 TM0 VDD VSS VSS sg13_lv_nmos w=0.3u l=40u
-xpulldown1 TM1 VDD VSS VSS sg13_lv_nmos w=0.3u l=40u
-
 * input inverters
 xinput0 tm0_n TM0 VDD VSS sg13g2_inv_1
 xinput1 tm1_n TM1 VDD VSS sg13g2_inv_1

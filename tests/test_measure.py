@@ -139,6 +139,35 @@ class Windows(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.wrong_picks(time, time, time, time, time)
 
+    def test_rank_output_late_or_ringing_is_a_miss(self):
+        time, (a, b, c) = self.sequence([(0.3, 0.6, 0.9), (0.6, 0.3, 0.9)])
+        supply = np.full_like(time, 1.2)
+        for kind, ideal in (("min", np.minimum(a, b)), ("max", np.maximum(a, b))):
+            x = ideal.copy()
+            cells = {"cell": (a, b, x, kind)}
+            self.assertEqual(measure.cell_misses(time, (a, b, c), cells, supply), (0, 2))
+            ringing = (time > 5e-6 + 2.5e-6) & (time < 5e-6 + 3e-6)
+            x[ringing] += 0.03
+            self.assertEqual(measure.cell_misses(time, (a, b, c), cells, supply), (1, 2))
+            self.assertEqual(measure.cell_misses(time, (a, b, c), cells, supply, last_only=True), (0, 2))
+
+    def test_rank_output_settling_inside_the_allowance_is_no_miss(self):
+        time, (a, b, c) = self.sequence([(0.3, 0.6, 0.9), (0.6, 0.3, 0.9)])
+        x = np.minimum(a, b) + 0.1 * ((time > 5e-6) & (time < 5e-6 + 1.5e-6))
+        cells = {"lta": (a, b, x, "min")}
+        self.assertEqual(measure.cell_misses(time, (a, b, c), cells, np.full_like(time, 1.2)), (0, 2))
+
+    def test_rank_output_stuck_at_a_rail_is_a_miss_at_the_end(self):
+        time, (a, b, c) = self.sequence([(0.3, 0.6, 0.9)], length=10e-6, points=200)
+        x = np.full_like(time, 1.2)
+        cells = {"wta": (a, b, x, "max")}
+        self.assertEqual(measure.cell_misses(time, (a, b, c), cells, np.full_like(time, 1.2), last_only=True), (1, 1))
+
+    def test_rank_output_outside_the_range_is_not_judged(self):
+        time, (a, b, c) = self.sequence([(0.0, 0.6, 0.9)])
+        cells = {"lta": (a, b, np.full_like(time, 0.2), "min"), "wta": (a, b, np.full_like(time, 0.6), "max")}
+        self.assertEqual(measure.cell_misses(time, (a, b, c), cells, np.full_like(time, 1.2)), (0, 1))
+
     def test_settling_time_of_an_exponential(self):
         tau, step = 100e-9, 2e-6
         time = np.linspace(0, 6e-6, 60001)
@@ -231,6 +260,26 @@ class Benches(unittest.TestCase):
         columns |= {f"i(vsource_{key})": (current if key == held else np.full(7, 1e-9)) for key in "abc"}
         columns["v(xvoter.xlta1.t)"] = np.full(7, tail)
         write_table(self.folder / f"held_{held}_{name}.txt", columns)
+
+    def headroom_table(self, losing_level):
+        """Two points per cell: the first input wins, then the second; the losing node sits at losing_level."""
+        y1, y2 = np.array([0.6, 0.4]), np.array([0.4, 0.6])
+        columns = {"v-sweep": np.array([0.0, 1.0]), "v(a)": y1, "v(b)": y2, "v(c)": y2,
+                   "v(xvoter.min_ab)": y2, "v(xvoter.max_ab)": y1, "v(xvoter.min_maxab_c)": y1}
+        for cell, (first, second, follower) in measure.FIRST_STAGE.items():
+            y1, y2 = (columns[name] for name in measure.CELL_NODES[cell][:2])
+            winner_first = y1 < y2 if measure.CELLS[cell] == "min" else y1 > y2
+            columns[f"v(xvoter.x{cell}.t)"] = np.full(2, 0.5)
+            columns[f"v(xvoter.x{cell}.{follower})"] = np.full(2, 0.30)
+            columns[f"v(xvoter.x{cell}.{first})"] = np.where(winner_first, 0.35, losing_level)
+            columns[f"v(xvoter.x{cell}.{second})"] = np.where(winner_first, losing_level, 0.38)
+        write_table(self.folder / "sweep_a_0.txt", columns)
+
+    def test_headroom_judges_the_winning_node_only(self):
+        for losing_level in (0.0, 0.5):
+            self.headroom_table(losing_level)
+            for margin in measure.headroom(self.folder, "sweep_*.txt").values():
+                self.assertAlmostEqual(margin, 0.12)
 
     def test_held_current_of_either_sign(self):
         for sign in (1, -1):
