@@ -2,7 +2,7 @@ CONFIG := signoff/darmedianvoter.toml
 BENCHES := function dc step loop loop_bus held idd
 PYTHON ?= python3
 
-.PHONY: all results test unit signoff gmb mismatch clean
+.PHONY: all results test unit signoff gmb mismatch crossings clean
 
 all: results
 
@@ -20,6 +20,11 @@ gmb:
 # 30 mismatch samples at tt and slow_cold
 mismatch:
 	signoff sim $(CONFIG) mismatch --schematic --out build/mismatch
+
+# function and dc at the crossings of the ranges, once and outside CI, written to doc/crossings.rst
+crossings:
+	-signoff sim signoff/crossings.toml function dc -j 6 --out build/crossings
+	$(PYTHON) bench/crossings_table.py signoff/crossings.toml build/crossings/spec/values.csv doc/crossings.rst
 
 test: unit signoff
 

@@ -413,8 +413,25 @@ def idd_bench(folder):
     say("idd_ua", -1e6 * mean_over(time, column(table, "i(vsupply)", path), time[-1] - 10e-6, time[-1]))
 
 
+def supply_blocks_bench(folder):
+    """Each block's mean supply current over the last 10 us. The bias share counts IBIAS, which the bench
+    feeds from VDD."""
+    path = Path(folder) / "supply_blocks.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    start, stop = time[-1] - 10e-6, time[-1]
+    total = -mean_over(time, column(table, "i(vsupply)", path), start, stop)
+    shares = {block: mean_over(time, column(table, f"i(vsupply_{block})", path), start, stop)
+              for block in ("bias", "lta1", "wta1", "lta2", "wta2", "test")}
+    shares["bias"] += total - sum(shares.values())
+    for block, current in shares.items():
+        say(f"idd_{block}_ua", 1e6 * current)
+    say("idd_ua", 1e6 * total)
+
+
 BENCHES = {"function": function_bench, "dc": dc_bench, "mismatch": mismatch_bench, "step": step_bench,
-           "loop": loop_bench, "loop_bus": loop_bus_bench, "held": held_bench, "idd": idd_bench}
+           "loop": loop_bench, "loop_bus": loop_bus_bench, "held": held_bench, "idd": idd_bench,
+           "supply_blocks": supply_blocks_bench}
 
 
 def main(argv):
