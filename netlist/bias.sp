@@ -29,9 +29,16 @@ xtop_vgp self self VGP VSS sg13_lv_nmos w=16u l=1u ng=4
 xbottom_vgp VGP self VSS VSS sg13_lv_nmos w=4u l=7.5u ng=4
 
 * nc replica
-xsource_nc NC PB VDD VDD sg13_lv_pmos w=4u l=20u
+* The replica cascode's drain has a PB-unit load like the cells' fold loads, and
+* a source follower from that drain sets NC, so the drain sits near their gates.
+xsource_nc rdrain PB VDD VDD sg13_lv_pmos w=4u l=20u
 * fold cascode of rank_wta
-xreplica_nc NC NC offset VSS sg13_lv_nmos w=4u l=1u
+xreplica_nc rdrain NC offset VSS sg13_lv_nmos w=4u l=1u
+xfollow_nc VDD rdrain NC VSS sg13_lv_nmos w=1u l=1u
+* one NB unit, 0.5 uA
+xsink_nc NC NB VSS VSS sg13_lv_nmos w=2u l=40u
+* 150 fF at the drain for 68 deg in the NC loop at 5 to 7 MHz
+xcomp_nc rdrain VSS cap_cmim w=10u l=10u
 
 * nc offset size
 * This device alone sets NC minus VGP, as a self-cascode under the replica.
