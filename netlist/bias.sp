@@ -4,7 +4,9 @@
 
 * reference stack
 * two cell nmos units in parallel, so a unit on NB carries 0.5 uA
-xref_nb NB NB VSS VSS sg13_lv_nmos w=4u l=40u ng=2
+* as two instances, interdigitated with the NB copies in the layout
+xref_nb_a NB NB VSS VSS sg13_lv_nmos w=2u l=40u
+xref_nb_b NB NB VSS VSS sg13_lv_nmos w=2u l=40u
 * We stack the cascode bias diode on the reference so it costs no current.
 * It is four times sparser than xcas_pb, which holds the sink 60 mV below NB
 * and still leaves xcas_pb 70 mV where PB is lowest (slow_cold, 1.08 V).
@@ -22,7 +24,11 @@ xdiode_pb PB PB VDD VDD sg13_lv_pmos w=4u l=20u
 
 * vgp self-cascode
 * four units, 2 uA, for about 30 kOhm at VGP
-xsource_vgp self PB VDD VDD sg13_lv_pmos w=16u l=20u ng=4
+* as four instances, common-centroid with the PB diode in the layout
+xsource_vgp_a self PB VDD VDD sg13_lv_pmos w=4u l=20u
+xsource_vgp_b self PB VDD VDD sg13_lv_pmos w=4u l=20u
+xsource_vgp_c self PB VDD VDD sg13_lv_pmos w=4u l=20u
+xsource_vgp_d self PB VDD VDD sg13_lv_pmos w=4u l=20u
 * sparse top in weak inversion over dense bottom in triode gives a PTAT-like VGP
 xtop_vgp self self VGP VSS sg13_lv_nmos w=16u l=1u ng=4
 * length trims VGP to 0.15 V at tt
@@ -45,11 +51,5 @@ xcomp_nc rdrain VSS cap_cmim w=10u l=10u
 * At tt w=2u l=1u gives 50 mV, w=1u l=1u 75 mV, w=0.5u l=1u 100 mV and
 * w=0.5u l=3u 135 mV.
 xoffset offset NC VGP VSS sg13_lv_nmos w=2u l=1u
-
-* wire estimates
-Cwire_nb NB VSS 50f
-Cwire_pb PB VSS 50f
-Cwire_vgp VGP VSS 50f
-Cwire_nc NC VSS 50f
 
 .ends bias
