@@ -1,14 +1,22 @@
 CONFIG := signoff/darmedianvoter.toml
+BLOCKS := bias
 BENCHES := function dc step loop loop_bus held idd
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all results test unit signoff gmb mismatch crossings clean
+.PHONY: all layout results test unit signoff gmb mismatch crossings clean
 
 all: results
 
-# voter benches at tt on the schematic, and the table of results
-results:
-	-signoff sim $(CONFIG) $(BENCHES) --corner tt --schematic --out build/tt
+# drawn blocks, each script writing its GDS under build/layout and its picture under doc
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/png.py
+	$(KLAYOUT) $<
+
+# voter benches at tt with the drawn blocks extracted, and the table of results
+results: layout
+	-signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/tt
 	@test -s build/tt/spec/table.md || { echo "no table of results"; exit 1; }
 	@if grep -q "not measured" build/tt/spec/table.md; then grep "not measured" build/tt/spec/table.md; exit 1; fi
 	@cat build/tt/spec/table.md
@@ -31,8 +39,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
-	signoff run $(CONFIG)
+# each drawn block's own configuration, then the voter's, whose verdict is the last line
+signoff: layout
+	status=0; for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

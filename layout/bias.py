@@ -1,10 +1,5 @@
-# bias: draw the bias block with the kit's PCells, as build/layout/bias.gds and doc/layout_bias.png.
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
-#
-# Every device is one row, channel along x, left-aligned. Its even S/D strips reach down to a Metal2 line,
-# its odd strips up to another, and its gate fingers join in a poly bar under the channel with a contact to a
-# third line. Each line runs right to its net's Metal3 trunk in a channel right of the devices. The nMOS rows
-# sit between substrate-tie rows and a tie column on each side; the pMOS rows share one n-well with tap rows.
+# Each device is one row with its channel along x. Its S/D strips reach down and up to Metal2 lines, its gate
+# fingers join in a poly bar under the channel, and every line runs right to its net's Metal3 trunk.
 
 import os
 import sys

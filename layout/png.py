@@ -1,5 +1,3 @@
-# png: a small picture of a drawn block for the datasheet, written by each layout script.
-
 import os
 
 import klayout.lay as lay
@@ -13,8 +11,7 @@ def write(gds, png, width=800):
     view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.load_layout(gds, True)
-    if os.path.isfile(LYP):
-        view.load_layer_props(LYP)
+    view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).cell.dbbox()
