@@ -21,9 +21,20 @@ xinput2b fold2 VGP T well2 sg13_lv_pmos w=20u l=2.5u ng=4
 xfollow3a fold3 VGP T well3 sg13_lv_pmos w=20u l=2.5u ng=4
 xfollow3b fold3 VGP T well3 sg13_lv_pmos w=20u l=2.5u ng=4
 
+* T anchor
+* A loser more than about 0.12 V below the winner saturates its fold sink, its
+* drain rises to T and its channel leaves T, so T loses a third of its
+* conductance and gains the loser's inverted channel. The T pole fell from
+* about 17 to 5 MHz, under the tail crossover. This short device, with its well
+* at X like M3, carries about 1 uA straight to VSS in every state. It holds
+* the T pole up, and above the tail loop's bandwidth it carries X to T as M3
+* does, so the follower keeps more of its loop gain there.
+xanchor VSS VGP T XFB sg13_lv_pmos w=32u l=0.5u ng=8
+
 * tail
-* twice the TD diode, 1.5 to 2 uA
-xtail T TG VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2
+* three times the TD diode, 2.5 to 3 uA with the anchor, so the sense device
+* runs at the current it had without the anchor and gate3 stays put
+xtail T TG VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 
 * fold sinks
 * 1 uA, twice the NB unit W/L, 62 um2 at gm/I 8 /V
@@ -52,12 +63,12 @@ xstage2 X gate2 VDD VDD sg13_lv_pmos w=2u l=0.5u
 
 * compensation
 * 200 fF for 1 MHz at fast_hot with X high
-* 230 kOhm puts the zero near the second-stage pole of both loads
-* A longer resistor buys follower margin at fast_hot, but it lifts the
-* slow_cold crossover toward the tail loop and costs that loop its margin.
-xnull1 X null1 VSS rhigh w=0.5u l=70u
+* 300 kOhm typical, 180 kOhm at bcs and 125 C, for WTA2's margin at fast_hot
+* A longer resistor gives WTA1 a plateau near 0 dB at slow_cold (wcs, -40 C),
+* where its crossover then rises toward the output pole.
+xnull1 X null1 VSS rhigh w=0.5u l=90u
 xmiller1 null1 gate1 cap_cmim w=11.5u l=11.5u
-xnull2 X null2 VSS rhigh w=0.5u l=70u
+xnull2 X null2 VSS rhigh w=0.5u l=90u
 xmiller2 null2 gate2 cap_cmim w=11.5u l=11.5u
 
 * output load
@@ -74,12 +85,17 @@ xsensemirror TD sense VSS VSS sg13_lv_nmos w=1u l=0.5u
 xtaildiode TD TD VDD VDD sg13_lv_pmos w=1u l=0.5u
 
 * tail loop compensation
-* 98 fF with a 180 kOhm zero, 6.5 MHz at 60 deg at tt
-* The zero resistor runs from 0.6 to 1.4 times typical over the corners, and
-* its plateau sets the crossover where it is long. Keep it near 180 kOhm, since
-* a longer one pushes the slow_cold crossover into the poles at T and F.
-xtailnull gate3 tailnull VSS rhigh w=0.5u l=55u
-xtailcap tailnull VDD cap_cmim w=8u l=8u
+* 260 fF from gate3 to a zero device at VDD. The zero device is a copy of the
+* sense device in triode: its gate is gate3 and its source VDD, so it sees the
+* sense device's source-gate voltage, and its conductance follows the sense
+* device's transconductance over the corners and states. The loop's plateau
+* above the zero, the sense gm times this resistance, then holds near one
+* ratio of W/L at every corner. An rhigh zero resistor moved 0.6 to 1.4 times
+* against the gm and left fast_hot at 48 to 55 deg.
+* At l = 2.5 um the slow_cold plateau crosses at 10 MHz, into the T pole, with
+* 35 deg, so keep the length near 1.5 um.
+xtailcap gate3 tailnull cap_cmim w=13u l=13u
+xtailnull tailnull gate3 VDD VDD sg13_lv_pmos w=0.6u l=1.5u
 
 * hand-over clamps
 * Hold a losing gate about 0.3 V above the winner's gate instead of at VDD.
