@@ -58,17 +58,20 @@ xload3 gate3 PB VDD VDD sg13_lv_pmos w=4u l=20u
 * second stages
 * Keep these narrow. A wide stage at fast_hot sits at VSG 0.25 V, which leaves
 * the fold load in its knee and costs several mV of offset.
-xstage1 X gate1 VDD VDD sg13_lv_pmos w=2u l=0.5u
-xstage2 X gate2 VDD VDD sg13_lv_pmos w=2u l=0.5u
+* At l = 0.5 um the drain-induced shift moved the winner's gate by 30 mV over
+* the range of X at fast_hot, which gate3 cannot follow. At l = 1 um it moved
+* 10 mV but WTA2's follower fell to 53 deg at fast_hot; 0.75 um sits between.
+xstage1 X gate1 VDD VDD sg13_lv_pmos w=3u l=0.75u
+xstage2 X gate2 VDD VDD sg13_lv_pmos w=3u l=0.75u
 
 * compensation
 * 200 fF for 1 MHz at fast_hot with X high
-* 300 kOhm typical, 180 kOhm at bcs and 125 C, for WTA2's margin at fast_hot
+* 350 kOhm typical, 210 kOhm at bcs and 125 C, for WTA2's margin at fast_hot
 * A longer resistor gives WTA1 a plateau near 0 dB at slow_cold (wcs, -40 C),
 * where its crossover then rises toward the output pole.
-xnull1 X null1 VSS rhigh w=0.5u l=90u
+xnull1 X null1 VSS rhigh w=0.5u l=105u
 xmiller1 null1 gate1 cap_cmim w=11.5u l=11.5u
-xnull2 X null2 VSS rhigh w=0.5u l=90u
+xnull2 X null2 VSS rhigh w=0.5u l=105u
 xmiller2 null2 gate2 cap_cmim w=11.5u l=11.5u
 
 * output load
@@ -78,31 +81,40 @@ xoutsink X NB VSS VSS sg13_lv_nmos w=8u l=40u ng=4
 xoutextra X NBX VSS VSS sg13_lv_nmos w=16u l=40u ng=8
 
 * tail loop
-* sized to put gate3 between the winner's gate at 2 uA and at 6 uA
-xsense sense gate3 VDD VDD sg13_lv_pmos w=0.6u l=1.5u
-xsensediode sense sense VSS VSS sg13_lv_nmos w=1u l=0.5u
-xsensemirror TD sense VSS VSS sg13_lv_nmos w=1u l=0.5u
-xtaildiode TD TD VDD VDD sg13_lv_pmos w=1u l=0.5u
+* The sense device is a copy of one second stage at its current density, so
+* gate3 sits at the winner's gate in both cells and load3 and the winner's load
+* see the same voltage. WTA1's stages carry 2 uA and WTA2's 6 uA, so the
+* sense device carries three times more in WTA2: the NBX sink adds the
+* difference at the sense node, outside the mirror. That sink is short, since
+* an NB unit of 128 um2 sat in triode at fast_hot and put a pole at the sense
+* node. With gate3 off the winner's gate by 57 mV (the first cut), the loads'
+* knee and the clamp leakage gave WTA1 4.2 mV at fast_hot.
+* The diodes are long to lift the sense node above the NBX sink's knee.
+xsense sense gate3 VDD VDD sg13_lv_pmos w=0.6u l=0.75u
+xsensediode sense sense VSS VSS sg13_lv_nmos w=0.3u l=2u
+xsensemirror TD sense VSS VSS sg13_lv_nmos w=0.3u l=2u
+xsenseextra sense NBX VSS VSS sg13_lv_nmos w=0.45u l=5u
+* about a sixth of the tail current, 0.45 uA
+xtaildiode TD TD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * tail loop compensation
-* 260 fF from gate3 to a zero device at VDD. The zero device is a copy of the
-* sense device in triode: its gate is gate3 and its source VDD, so it sees the
-* sense device's source-gate voltage, and its conductance follows the sense
-* device's transconductance over the corners and states. The loop's plateau
-* above the zero, the sense gm times this resistance, then holds near one
-* ratio of W/L at every corner. An rhigh zero resistor moved 0.6 to 1.4 times
-* against the gm and left fast_hot at 48 to 55 deg.
-* At l = 2.5 um the slow_cold plateau crosses at 10 MHz, into the T pole, with
-* 35 deg, so keep the length near 1.5 um.
-xtailcap gate3 tailnull cap_cmim w=13u l=13u
-xtailnull tailnull gate3 VDD VDD sg13_lv_pmos w=0.6u l=1.5u
+* 610 fF from gate3 to a zero device at VDD. The zero device is a triode copy
+* of the sense device's bias: its gate is gate3 and its source VDD, so it sees
+* the sense device's source-gate voltage and its conductance follows the
+* sense device's transconductance over the corners and states, where an rhigh
+* zero moved 0.6 to 1.4 times against it and left fast_hot at 48 to 55 deg.
+* A longer zero device lifts the plateau and the slow_cold crossover runs into
+* the T pole (l = 1.5 um: 10 to 13 MHz and no margin), a shorter one or a
+* smaller capacitor leaves WTA2 under 50 deg at fast_hot.
+xtailcap gate3 tailnull cap_cmim w=20u l=20u
+xtailnull tailnull gate3 VDD VDD sg13_lv_pmos w=1.2u l=0.75u
 
 * hand-over clamps
 * Hold a losing gate about 0.3 V above the winner's gate instead of at VDD.
 * From VDD the next hand-over slews it through the Miller capacitor on under
 * 100 nA, which took 2.6 us at slow_cold.
 * one second stage at a quarter of the stage current
-xreplica replica replica VDD VDD sg13_lv_pmos w=2u l=0.5u
+xreplica replica replica VDD VDD sg13_lv_pmos w=3u l=0.75u
 * 53 clamp widths, 0.7 to 4 nA through a clamp at the winner's gate
 xclampreplica clampbias clampbias replica replica sg13_lv_pmos w=16u l=2u ng=8
 * one NB unit, and two more when NBX is tied to NB, in step with the output load
@@ -111,4 +123,8 @@ xclampextra clampbias NBX VSS VSS sg13_lv_nmos w=4u l=40u ng=2
 * Each clamp's well sits at its gate node, so each needs a well of its own.
 xclamp1 VSS clampbias gate1 gate1 sg13_lv_pmos w=0.3u l=2u
 xclamp2 VSS clampbias gate2 gate2 sg13_lv_pmos w=0.3u l=2u
+* The same clamp on gate3. Gate3 sits at the winner's gate, so it leaks what
+* the winner's clamp leaks (2 to 7 nA at fast_hot) and M3 balances as the
+* winner does.
+xclamp3 VSS clampbias gate3 gate3 sg13_lv_pmos w=0.3u l=2u
 .ends rank_wta
