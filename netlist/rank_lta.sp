@@ -25,24 +25,32 @@ xwell3 XFB well3 VSS rhigh w=2u l=8u
 * We use a degenerated local mirror here rather than NB units. An NB unit needs
 * about 0.3 V, and the winner's drain sits near 0.2 V at fast_hot.
 * 200 um2 at gm/I 26 /V, 9 /V with 71 mV of rhigh at tt, saturated above 0.17 V
-xload1 drain1 mirror source1 VSS sg13_lv_nmos w=20u l=10u
-xload2 drain2 mirror source2 VSS sg13_lv_nmos w=20u l=10u
-xload3 drain3 mirror source3 VSS sg13_lv_nmos w=20u l=10u
+xload1_a drain1 mirror source1 VSS sg13_lv_nmos w=14u l=14u
+xload1_b drain1 mirror source1 VSS sg13_lv_nmos w=14u l=14u
+xload2_a drain2 mirror source2 VSS sg13_lv_nmos w=14u l=14u
+xload2_b drain2 mirror source2 VSS sg13_lv_nmos w=14u l=14u
+xload3_a drain3 mirror source3 VSS sg13_lv_nmos w=14u l=14u
+xload3_b drain3 mirror source3 VSS sg13_lv_nmos w=14u l=14u
 * 140 kOhm typ, 85 kOhm at bcs and 125 C, 400 um2 for 0.2 % current sigma
-xdegeneration1 source1 VSS VSS rhigh w=2u l=200u
-xdegeneration2 source2 VSS VSS rhigh w=2u l=200u
-xdegeneration3 source3 VSS VSS rhigh w=2u l=200u
+xdegeneration1 source1 VSS VSS rhigh w=2u l=100u
+xdegeneration2 source2 VSS VSS rhigh w=2u l=100u
+xdegeneration3 source3 VSS VSS rhigh w=2u l=100u
 
 * load mirror
 * one pmos unit, 0.5 uA
 xmirror_source mirror PB VDD VDD sg13_lv_pmos w=4u l=20u
-xmirror_diode mirror mirror source0 VSS sg13_lv_nmos w=20u l=10u
-xdegeneration0 source0 VSS VSS rhigh w=2u l=200u
+xmirror_diode_a mirror mirror source0 VSS sg13_lv_nmos w=14u l=14u
+xmirror_diode_b mirror mirror source0 VSS sg13_lv_nmos w=14u l=14u
+xdegeneration0 source0 VSS VSS rhigh w=2u l=100u
 
 * second stages
 * 2 uA at 0.32 V gate, about 0.1 V under T at the lowest X
-xstage1 X drain1 VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-xstage2 X drain2 VSS VSS sg13_lv_nmos w=2u l=2u ng=2
+xstage1_a inner1 drain1 VSS VSS sg13_lv_nmos w=1.4u l=2u
+xstage1_b inner1 drain1 VSS VSS sg13_lv_nmos w=1.4u l=2u
+xstage2_a inner2 drain2 VSS VSS sg13_lv_nmos w=1.4u l=2u
+xstage2_b inner2 drain2 VSS VSS sg13_lv_nmos w=1.4u l=2u
+xshield1 X drain1 inner1 VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xshield2 X drain2 inner2 VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
 * shared load
 * four pmos units, 2 uA
@@ -52,9 +60,9 @@ xshared X PB VDD VDD sg13_lv_pmos w=16u l=20u ng=4
 * 240 fF for a 1.5 to 1.7 MHz crossover at tt and fast_hot
 xmiller1 X null1 cap_cmim w=12.6u l=12.6u
 * 110 kOhm typ, 66 kOhm at bcs and 125 C
-xnull1 null1 drain1 VSS rhigh w=0.5u l=34u
+xnull1 null1 drain1 VSS rhigh w=0.5u l=70u
 xmiller2 X null2 cap_cmim w=12.6u l=12.6u
-xnull2 null2 drain2 VSS rhigh w=0.5u l=34u
+xnull2 null2 drain2 VSS rhigh w=0.5u l=70u
 
 * tail device
 * three times the diode
@@ -68,8 +76,9 @@ xreference TD NB VSS VSS sg13_lv_nmos w=6u l=40u ng=3
 * folded branch
 * Half a second stage at about half its current, so drain3 sits at the
 * balance voltage of the winning input's drain.
-xfold fold drain3 VSS VSS sg13_lv_nmos w=1u l=2u
+xfold foldinner drain3 VSS VSS sg13_lv_nmos w=1.5u l=2u
 * short devices for a pole near 200 MHz
+xfold_shield fold drain3 foldinner VSS sg13_lv_nmos w=4.4u l=0.5u
 xfold_diode fold fold VDD VDD sg13_lv_pmos w=1u l=0.5u
 xfold_mirror TD fold VDD VDD sg13_lv_pmos w=1u l=0.5u
 
@@ -78,7 +87,15 @@ xfold_mirror TD fold VDD VDD sg13_lv_pmos w=1u l=0.5u
 * the follower crossover (4.6 times at fast_hot). The 49 kOhm resistor puts
 * a zero near the pole at T, which the input gate capacitance holds down to
 * about 20 MHz.
-xlead_cap drain3 lead cap_cmim w=11u l=11u
-xlead_res lead VSS VSS rhigh w=0.5u l=15u
+xlead_cap drain3 lead cap_cmim w=16.8u l=16.8u
+xlead_res lead VSS VSS rhigh w=0.5u l=12u
+
+* hand-over clamps
+xclamp_source clampbias PB VDD VDD sg13_lv_pmos w=2u l=20u
+xclamp_diode clampbias clampbias replica VSS sg13_lv_nmos w=4u l=4u
+xreplica replica replica VSS VSS sg13_lv_nmos w=12u l=2u ng=12
+xclamp1 T clampbias drain1 VSS sg13_lv_nmos w=4u l=4u
+xclamp2 T clampbias drain2 VSS sg13_lv_nmos w=4u l=4u
+xclamp3 T clampbias drain3 VSS sg13_lv_nmos w=4u l=4u
 
 .ends rank_lta
