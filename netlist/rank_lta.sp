@@ -32,16 +32,16 @@ xload2_b drain2 mirror source2 VSS sg13_lv_nmos w=14u l=14u
 xload3_a drain3 mirror source3 VSS sg13_lv_nmos w=14u l=14u
 xload3_b drain3 mirror source3 VSS sg13_lv_nmos w=14u l=14u
 * 140 kOhm typ, 85 kOhm at bcs and 125 C, 400 um2 for 0.2 % current sigma
-xdegeneration1 source1 VSS VSS rhigh w=2u l=100u
-xdegeneration2 source2 VSS VSS rhigh w=2u l=100u
-xdegeneration3 source3 VSS VSS rhigh w=2u l=100u
+xdegeneration1 source1 VSS VSS rhigh w=2u l=25u
+xdegeneration2 source2 VSS VSS rhigh w=2u l=25u
+xdegeneration3 source3 VSS VSS rhigh w=2u l=25u
 
 * load mirror
 * one pmos unit, 0.5 uA
 xmirror_source mirror PB VDD VDD sg13_lv_pmos w=4u l=20u
 xmirror_diode_a mirror mirror source0 VSS sg13_lv_nmos w=14u l=14u
 xmirror_diode_b mirror mirror source0 VSS sg13_lv_nmos w=14u l=14u
-xdegeneration0 source0 VSS VSS rhigh w=2u l=100u
+xdegeneration0 source0 VSS VSS rhigh w=2u l=25u
 
 * second stages
 * 2 uA at 0.32 V gate, about 0.1 V under T at the lowest X
@@ -93,7 +93,7 @@ xlead_res lead VSS VSS rhigh w=0.5u l=12u
 * hand-over clamps
 xclamp_source clampbias PB VDD VDD sg13_lv_pmos w=2u l=20u
 xclamp_diode clampbias clampbias replica VSS sg13_lv_nmos w=4u l=4u
-xreplica replica replica VSS VSS sg13_lv_nmos w=12u l=2u ng=12
+xreplica replica replica VSS VSS sg13_lv_nmos w=24u l=2u ng=24
 xclamp1 T clampbias drain1 VSS sg13_lv_nmos w=4u l=4u
 xclamp2 T clampbias drain2 VSS sg13_lv_nmos w=4u l=4u
 xclamp3 T clampbias drain3 VSS sg13_lv_nmos w=4u l=4u
