@@ -4,8 +4,8 @@
 #
 # Devices sit in rows with their channels along x. In each row, every net of the source strips and gates
 # has its own Metal2 line under the channels and every net of the drain strips its own line over them.
-# Each line runs right to its net's Metal3 trunk in a channel right of the devices, and the capacitors
-# sit right of that channel. Substrate-tie rows separate the nMOS rows, and tap rows the pMOS rows.
+# Each net has one Metal3 trunk, placed over the devices at the median of its vias, and its lines run to
+# it. Keep the high-impedance nets short: their wiring capacitance costs the follower loop its margin.
 
 import os
 import sys
@@ -56,7 +56,7 @@ def um(value):
 
 PITCH_LINE = 0.55                     # Metal2 lines of one row
 LINE = 0.3
-# Lines next to these nets keep 0.6 um more, against coupling into the high-impedance nodes
+# high-impedance nets, 0.6 um more from their neighbours
 SENSITIVE = {"drain1", "drain2", "drain3", "X", "T", "well1", "well2", "well3", "lead", "fold", "foldinner",
              "inner1", "inner2", "TD", "TG", "null1", "null2"}
 lines = []                            # (net, x, y) of every via onto a Metal2 line
@@ -126,7 +126,7 @@ def tie_row(kind, y, net):
     return y + 1.5
 
 
-# resistors: width, segment length, segments, first end, second end; both ends at the top
+# resistors: width, segment length, segments, ends
 RESISTORS = [
     (1, 14, 4, "Y1", "well1"), (1, 14, 4, "Y2", "well2"), (2, 4, 2, "XFB", "well3"),
     (2, 12.5, 2, "source1", "VSS"), (2, 12.5, 2, "source2", "VSS"), (2, 12.5, 2, "source3", "VSS"),
@@ -153,11 +153,12 @@ def resistors(y):
     return max(y_line.values()) + 0.5
 
 
-# Bottom up: the resistors, then the bulk-driven row Y1 Y2 X X Y2 Y1 between dummies, each device in a well
-# of its own with its tap under it, so that the input drains and wells stay short
+# resistor row
 y = resistors(1.0)
+
+# bulk-driven row Y1 Y2 X X Y2 Y1, a well each
 WELLS = ["VDD", "well1", "well2", "well3", "well3", "well2", "well1", "VDD"]
-# A dummy's terminals drop to its own tap on VDD, so it needs no lines.
+# dummies tied to their own taps
 INPUT = [("pmos", 20, 2.5, 4, "tap", "tap", "tap") if well == "VDD" else
          ("pmos", 20, 2.5, 4, "T", "VGP", {"well1": "drain1", "well2": "drain2", "well3": "drain3"}[well])
          for well in WELLS]
@@ -165,22 +166,21 @@ y_well_line = stack(list(dict.fromkeys(WELLS)), y + 0.5, 1)
 y_tap = max(y_well_line.values()) + 1.0
 high, y_channel, edges = row(INPUT, y_tap + 1.0, gap=3.4, y_tap=y_tap + 0.5)
 for (x, width), well in zip(edges, WELLS):
-    # taps inset, so that the buried layers under them keep 3.2 um apart (NBL.c)
+    # Inset the taps, so that the buried layers under them keep 3.2 um apart (NBL.c).
     place(pcell("ntap1", w=um(width - 0.6), l="1u"), x + 0.3, y_tap)
     hook(well, x + width / 2, y_tap + 0.5, y_well_line[well])
     if well == "VDD":
         rect("Metal1", x, y_tap + 0.03, x + width, y_tap + 0.97)
     rect("NWell", x - 0.6, y_tap - 0.3, x + width + 0.6, y_channel + 1.0)
 
-# nMOS area with substrate ties between the rows; the tail-loop devices end up next to the pMOS tail row,
-# so that TD, fold and T stay short
+# nMOS rows between substrate ties
 N_ROWS = [
-    # loads and the mirror diode in common centroid over two rows
+    # loads, common centroid
     [("nmos", 14, 14, 1, "source1", "mirror", "drain1"), ("nmos", 14, 14, 1, "source2", "mirror", "drain2"),
      ("nmos", 14, 14, 1, "source3", "mirror", "drain3"), ("nmos", 14, 14, 1, "source0", "mirror", "mirror")],
     [("nmos", 14, 14, 1, "source0", "mirror", "mirror"), ("nmos", 14, 14, 1, "source3", "mirror", "drain3"),
      ("nmos", 14, 14, 1, "source2", "mirror", "drain2"), ("nmos", 14, 14, 1, "source1", "mirror", "drain1")],
-    # second stages interdigitated around the fold device, then their shields
+    # second stages around the fold
     [("nmos", 1.4, 2, 1, "VSS", "drain1", "inner1"), ("nmos", 1.4, 2, 1, "VSS", "drain2", "inner2"),
      ("nmos", 1.5, 2, 1, "VSS", "drain3", "foldinner"), ("nmos", 1.4, 2, 1, "VSS", "drain2", "inner2"),
      ("nmos", 1.4, 2, 1, "VSS", "drain1", "inner1"), ("nmos", 8, 0.5, 2, "inner1", "drain1", "X"),
@@ -189,7 +189,7 @@ N_ROWS = [
      ("nmos", 4, 4, 1, "replica", "clampbias", "clampbias"), ("nmos", 4, 4, 1, "drain3", "clampbias", "T"),
      ("nmos", 24, 2, 24, "VSS", "replica", "replica"), ("nmos", 1, 4, 1, "VSS", "NB", "lead")],
 ]
-# the reference's three fingers stacked, drains at their right ends
+# reference fingers, stacked under the tail row
 REFERENCE = [("nmos", 2, 40, 1, "VSS", "NB", "TD")]
 
 y_ties = high + 2.0
@@ -200,14 +200,14 @@ for _ in range(3):
     y = row(REFERENCE, y)[0]
 y = tie_row("ptap1", y, "VSS")
 
-# tie columns at both sides, 0.4 um from the rows (pSD.b), joined to every row in Metal1
+# tie columns 0.4 um from the rows (pSD.b)
 for x in (X_TIE - 1.4, X_DEVICES + 0.4):
     place(pcell("ptap1", w="1u", l=um(ties[-1] + 1.0 - y_ties)), x, y_ties)
 for y_tie in ties:
     rect("Metal1", X_TIE - 1.4 + 0.5, y_tie + 0.1, X_TIE + 0.5, y_tie + 0.9)
     rect("Metal1", X_DEVICES - 0.5, y_tie + 0.1, X_DEVICES + 0.9, y_tie + 0.9)
 
-# pMOS area on VDD, one n-well with tap rows; the tail row sits over the reference's drains
+# VDD well, tail row over the reference
 y += 2.5
 well_bottom = y
 y = tie_row("ntap1", y, "VDD")
@@ -229,8 +229,9 @@ def free_y(wanted):
     return y_free
 
 
-# capacitors side by side right of the devices, top plate first; their vias join the lines like device
-# strips, through a Metal5 strap from the bottom plate and a TopMetal1 tab from the top plate
+# capacitors, top plate first
+# Keep them side by side. Each bottom plate reaches its line through a Metal5 strap along its side, and two
+# stacked capacitors' straps could meet.
 x_cap, y_cap = X_DEVICES + 8.0, 60.0
 for size, top_net, bottom_net in [(12.6, "X", "null1"), (12.6, "X", "null2"), (21.7, "drain3", "lead")]:
     place(pcell("cmim", w=um(size), l=um(size)), x_cap, y_cap)
@@ -244,8 +245,7 @@ for size, top_net, bottom_net in [(12.6, "X", "null1"), (12.6, "X", "null2"), (2
     lines.append((top_net, x_cap + 3.5, y_top))
     x_cap += size + 8.0
 
-# Each net's Metal3 trunk runs at the median of its vias, left of the capacitors, only as far as its lines
-# reach. Each line runs from its vias to the trunk. Trunks keep 1.6 um apart.
+# trunks and lines
 spots = {}
 for net, x, y_line in lines:
     spots.setdefault(net, []).append((x, y_line))
@@ -269,7 +269,7 @@ for net, places in spots.items():
         rect("Metal2", min(xs) - 0.3, y_line - LINE / 2, max(xs) + 0.3, y_line + LINE / 2)
         via("Metal2", "Metal3", x_trunk, y_line, columns=2 if net in WIDE else 1)
 
-# port labels on the Metal3 trunks, at their top ends
+# port labels
 for net in PORTS:
     x, y_end = TRUNK_X[net], max(y_line for _, y_line in spots[net]) + 0.5
     rect("Metal3.pin", x - 0.25, y_end - 1.0, x + 0.25, y_end)
