@@ -389,6 +389,15 @@ def loop_bus_bench(folder):
     say("pm_min_deg", min(margin for _, margin in cases.values()))
 
 
+def cell_loop_bench(folder):
+    """A drawn rank cell alone with its bias block: both states at both ends, with the loser near and far."""
+    cases = loop_cases(folder, "loop")
+    if len(cases) != 8:
+        raise MeasureError(f"{folder}: {len(cases)} loop cases, not 8")
+    say_cases(cases)
+    say("pm_min_deg", min(margin for _, margin in cases.values()))
+
+
 def held_bench(folder):
     errors, currents = [], []
     for path in tables(folder, "held_*.txt"):
@@ -431,7 +440,7 @@ def supply_blocks_bench(folder):
 
 BENCHES = {"function": function_bench, "dc": dc_bench, "mismatch": mismatch_bench, "step": step_bench,
            "loop": loop_bench, "loop_bus": loop_bus_bench, "held": held_bench, "idd": idd_bench,
-           "supply_blocks": supply_blocks_bench}
+           "supply_blocks": supply_blocks_bench, "cell_loop": cell_loop_bench}
 
 
 def main(argv):
