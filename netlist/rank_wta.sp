@@ -40,20 +40,30 @@ xtail T TG VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 * 1 uA, twice the NB unit W/L, 62 um2 at gm/I 8 /V
 * The sink sits at the edge of saturation with F at VGP+0.05, where its drain
 * capacitance grows with area. Two full NB units would put the F pole near 12 MHz.
-xsink1 fold1 NB VSS VSS sg13_lv_nmos w=2.5u l=25u
-xsink2 fold2 NB VSS VSS sg13_lv_nmos w=2.5u l=25u
-xsink3 fold3 NB VSS VSS sg13_lv_nmos w=2.5u l=25u
+* in halves for a common centroid
+xsink1a fold1 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
+xsink1b fold1 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
+xsink2a fold2 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
+xsink2b fold2 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
+xsink3a fold3 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
+xsink3b fold3 NB VSS VSS sg13_lv_nmos w=1.25u l=25u
 
-* fold cascodes
-xcascode1 gate1 NC fold1 VSS sg13_lv_nmos w=4u l=1u
-xcascode2 gate2 NC fold2 VSS sg13_lv_nmos w=4u l=1u
-xcascode3 gate3 NC fold3 VSS sg13_lv_nmos w=4u l=1u
+* fold cascodes, in halves
+xcascode1a gate1 NC fold1 VSS sg13_lv_nmos w=2u l=1u
+xcascode1b gate1 NC fold1 VSS sg13_lv_nmos w=2u l=1u
+xcascode2a gate2 NC fold2 VSS sg13_lv_nmos w=2u l=1u
+xcascode2b gate2 NC fold2 VSS sg13_lv_nmos w=2u l=1u
+xcascode3a gate3 NC fold3 VSS sg13_lv_nmos w=2u l=1u
+xcascode3b gate3 NC fold3 VSS sg13_lv_nmos w=2u l=1u
 
 * fold loads
-* one PB unit, 80 um2 at gm/I 7.7 /V
-xload1 gate1 PB VDD VDD sg13_lv_pmos w=4u l=20u
-xload2 gate2 PB VDD VDD sg13_lv_pmos w=4u l=20u
-xload3 gate3 PB VDD VDD sg13_lv_pmos w=4u l=20u
+* one PB unit, 80 um2 at gm/I 7.7 /V, in halves
+xload1a gate1 PB VDD VDD sg13_lv_pmos w=2u l=20u
+xload1b gate1 PB VDD VDD sg13_lv_pmos w=2u l=20u
+xload2a gate2 PB VDD VDD sg13_lv_pmos w=2u l=20u
+xload2b gate2 PB VDD VDD sg13_lv_pmos w=2u l=20u
+xload3a gate3 PB VDD VDD sg13_lv_pmos w=2u l=20u
+xload3b gate3 PB VDD VDD sg13_lv_pmos w=2u l=20u
 
 * second stages
 * Keep these narrow. A wide stage at fast_hot sits at VSG 0.25 V, which leaves
@@ -61,8 +71,11 @@ xload3 gate3 PB VDD VDD sg13_lv_pmos w=4u l=20u
 * At l = 0.5 um the drain-induced shift moved the winner's gate by 30 mV over
 * the range of X at fast_hot, which gate3 cannot follow. At l = 1 um it moved
 * 10 mV but WTA2's follower fell to 53 deg at fast_hot; 0.75 um sits between.
-xstage1 X gate1 VDD VDD sg13_lv_pmos w=3u l=0.75u
-xstage2 X gate2 VDD VDD sg13_lv_pmos w=3u l=0.75u
+* in halves, interdigitated
+xstage1a X gate1 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
+xstage1b X gate1 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
+xstage2a X gate2 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
+xstage2b X gate2 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
 
 * compensation
 * 200 fF for 1 MHz at fast_hot with X high
@@ -77,8 +90,9 @@ xmiller2 null2 gate2 cap_cmim w=11.5u l=11.5u
 * output load
 * four NB units, 2 uA
 xoutsink X NB VSS VSS sg13_lv_nmos w=8u l=40u ng=4
-* eight NB units, 4 uA more when NBX is tied to NB
-xoutextra X NBX VSS VSS sg13_lv_nmos w=16u l=40u ng=8
+* eight NB units, 4 uA more when NBX is tied to NB, in two rows of four
+xoutextraa X NBX VSS VSS sg13_lv_nmos w=8u l=40u ng=4
+xoutextrab X NBX VSS VSS sg13_lv_nmos w=8u l=40u ng=4
 
 * tail loop
 * The sense device is a copy of one second stage at its current density, so
