@@ -162,8 +162,8 @@ OUTPUT_ROWS = [
     [OUTPUT_SINK],
 ]
 SINK_ROWS = [
-    [sink(1), sink(2), sink(3)],
-    [sink(3), sink(2), sink(1)],
+    [sink(2), sink(1), sink(3)],
+    [sink(3), sink(1), sink(2)],
 ]
 CASCODE_ROW = [cascode(1), cascode(2), cascode(3), cascode(3), cascode(2), cascode(1),
                ("nmos", 0.3, 2, 1, "VSS", "sense", "sense"), ("nmos", 0.3, 2, 1, "VSS", "sense", "TD"),
@@ -202,20 +202,20 @@ def own_wells(devices, wells, floor):
     return max(y_line.values()) + 0.5
 
 
-# anchor, clamp replica and clamps, each well at its own node
+# clamps, clamp replica and anchor, each well at its own node
 ISOLATED = [
-    (("pmos", 32, 0.5, 8, "T", "VGP", "VSS"), "XFB"),
-    (("pmos", 16, 2, 8, "replica", "clampbias", "clampbias"), "replica"),
     (("pmos", 0.3, 2, 1, "gate1", "clampbias", "VSS"), "gate1"),
     (("pmos", 0.3, 2, 1, "gate2", "clampbias", "VSS"), "gate2"),
     (("pmos", 0.3, 2, 1, "gate3", "clampbias", "VSS"), "gate3"),
+    (("pmos", 16, 2, 8, "replica", "clampbias", "clampbias"), "replica"),
+    (("pmos", 32, 0.5, 8, "T", "VGP", "VSS"), "XFB"),
 ]
 y = own_wells([d for d, _ in ISOLATED], [w for _, w in ISOLATED], y + 2.5)
 
 # pMOS area on VDD, one n-well with tap rows; loads in common centroid, stages interdigitated
 P_ROWS = [
-    [load(1), load(2), load(3)],
-    [load(3), load(2), load(1)],
+    [load(2), load(1), load(3)],
+    [load(3), load(1), load(2)],
     [stage(1), stage(2), stage(2), stage(1),
      ("pmos", 3, 0.5, 3, "VDD", "TG", "T"), ("pmos", 0.5, 0.5, 1, "VDD", "TD", "TD"),
      ("pmos", 0.6, 0.75, 1, "VDD", "gate3", "sense"), ("pmos", 1.2, 0.75, 1, "VDD", "gate3", "tailnull"),
@@ -274,7 +274,9 @@ via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
 lines.append(("gate3", x_cap + 3.5, y_top))
 
 # Each net's Metal3 trunk runs at the median x of its vias, only as far as its lines reach, and trunks keep
-# 1.6 um apart. Each line runs from its vias to its trunk.
+# 1.6 um apart. A trunk of the high-impedance nodes keeps 3.2 um from every other trunk that is not held
+# by a supply or the bias block, since 1.6 um coupled the winner's gate into the tail-loop nodes by a few
+# fF and cost several degrees. Each line runs from its vias to its trunk.
 spots = {}
 for net, x, y_line in lines:
     spots.setdefault(net, []).append((x, y_line))
@@ -284,9 +286,24 @@ def median_x(net):
     return min(sorted(x for x, _ in spots[net])[len(spots[net]) // 2], X_DEVICES - 4.0)
 
 
+SENSITIVE = {"gate1", "gate2", "gate3", "null1", "null2", "fold1", "fold2", "fold3"}
+QUIET = {"VDD", "VSS", "NB", "NBX", "PB", "NC", "VGP"}
+
+
+def spacing(first, second):
+    apart = (first in SENSITIVE or second in SENSITIVE) and not (first in QUIET or second in QUIET)
+    return 3.2 if apart else 1.6
+
+
 TRUNK_X = {}
 for net in sorted(spots, key=median_x):
-    TRUNK_X[net] = max([median_x(net)] + [x + 1.6 for x in TRUNK_X.values() if x > median_x(net) - 1.6])
+    x = median_x(net)
+    while True:
+        blocking = [other for other, x_other in TRUNK_X.items() if abs(x - x_other) < spacing(net, other) - 1e-6]
+        if not blocking:
+            break
+        x = max(TRUNK_X[other] + spacing(net, other) for other in blocking)
+    TRUNK_X[net] = x
 assert max(TRUNK_X.values()) < X_DEVICES + 4.0, "trunks run off the device area"
 for net, places in spots.items():
     x_trunk = TRUNK_X[net]
