@@ -1,6 +1,6 @@
 # Devices sit in rows with their channels along x. In each row the source and gate nets get Metal2 lines under
 # the channels and the drain nets lines over them. Every line runs to its net's Metal3 trunk, and the
-# capacitors sit right of the devices.
+# capacitors sit left of the devices.
 
 import os
 import sys
@@ -213,21 +213,25 @@ ISOLATED = [
 y = own_wells([d for d, _ in ISOLATED], [w for _, w in ISOLATED], y + 2.5)
 
 # pMOS area on VDD, one n-well with tap rows; loads in common centroid, stages interdigitated
-P_ROWS = [
+STAGE_ROW = [stage(1), stage(2), stage(2), stage(1),
+             ("pmos", 3, 0.5, 3, "VDD", "TG", "T"), ("pmos", 0.5, 0.5, 1, "VDD", "TD", "TD"),
+             ("pmos", 0.6, 0.75, 1, "VDD", "gate3", "sense"), ("pmos", 1.2, 0.75, 1, "VDD", "gate3", "tailnull"),
+             ("pmos", 3, 0.75, 1, "VDD", "replica", "replica")]
+LOAD_ROWS = [
     [load(2), load(1), load(3)],
     [load(3), load(1), load(2)],
-    [stage(1), stage(2), stage(2), stage(1),
-     ("pmos", 3, 0.5, 3, "VDD", "TG", "T"), ("pmos", 0.5, 0.5, 1, "VDD", "TD", "TD"),
-     ("pmos", 0.6, 0.75, 1, "VDD", "gate3", "sense"), ("pmos", 1.2, 0.75, 1, "VDD", "gate3", "tailnull"),
-     ("pmos", 3, 0.75, 1, "VDD", "replica", "replica")],
 ]
 y += 2.5
 well_bottom = y
 y = tie_row("ntap1", y, "VDD")
-for devices in P_ROWS:
+
+# The stage row comes first, next to the cascodes, since the sense and TD nodes of the tail loop run
+# between the two.
+y = tie_row("ntap1", row(STAGE_ROW, y, pitch=WIDE_PITCH)[0], "VDD")
+stage_top = y
+for devices in LOAD_ROWS:
     y = tie_row("ntap1", row(devices, y, pitch=WIDE_PITCH)[0], "VDD")
 rect("NWell", X_TIE - 0.6, well_bottom - 0.6, X_DEVICES + 0.6, y - 0.5 + 0.6)
-stage_top = y
 
 # bulk-driven row Y1 Y2 X X Y2 Y1 between dummies, whose terminals all sit on VDD
 WELLS = ["VDD", "well1", "well2", "well3", "well3", "well2", "well1", "VDD"]
@@ -286,7 +290,7 @@ def median_x(net):
     return min(sorted(x for x, _ in spots[net])[len(spots[net]) // 2], X_DEVICES - 4.0)
 
 
-SENSITIVE = {"gate1", "gate2", "gate3", "null1", "null2", "fold1", "fold2", "fold3"}
+SENSITIVE = {"gate1", "gate2", "gate3", "null1", "null2", "fold1", "fold2", "fold3", "sense", "TD"}
 QUIET = {"VDD", "VSS", "NB", "NBX", "PB", "NC", "VGP"}
 
 
