@@ -143,11 +143,11 @@ def cascode(n):
 
 
 def load(n):
-    return ("pmos", 2, 20, 1, "VDD", "PB", f"gate{n}")
+    return ("pmos", 4, 20, 1, "VDD", "PB", f"gate{n}")
 
 
 def stage(n):
-    return ("pmos", 1.5, 0.75, 1, "VDD", f"gate{n}", "X")
+    return ("pmos", 3, 0.75, 1, "VDD", f"gate{n}", "X")
 
 
 # Bottom up: the output and clamp sinks, the fold sinks in common centroid, the resistors, the cascodes, the
@@ -212,15 +212,15 @@ ISOLATED = [
 ]
 y = own_wells([d for d, _ in ISOLATED], [w for _, w in ISOLATED], y + 2.5)
 
-# pMOS area on VDD, one n-well with tap rows; loads in common centroid, stages interdigitated
-STAGE_ROW = [stage(1), stage(2), stage(2), stage(1),
+# pMOS area on VDD, one n-well with tap rows. The loads and stages stay whole (see the netlist), so the
+# loads are stacked with M3's load between the two input loads, and the stages sit side by side between
+# dummies whose terminals all sit on VDD.
+DUMMY = ("pmos", 3, 0.75, 1, "VDD", "VDD", "VDD")
+STAGE_ROW = [DUMMY, stage(1), stage(2), DUMMY,
              ("pmos", 3, 0.5, 3, "VDD", "TG", "T"), ("pmos", 0.5, 0.5, 1, "VDD", "TD", "TD"),
              ("pmos", 0.6, 0.75, 1, "VDD", "gate3", "sense"), ("pmos", 1.2, 0.75, 1, "VDD", "gate3", "tailnull"),
              ("pmos", 3, 0.75, 1, "VDD", "replica", "replica")]
-LOAD_ROWS = [
-    [load(2), load(1), load(3)],
-    [load(3), load(1), load(2)],
-]
+LOAD_ROWS = [[load(1)], [load(3)], [load(2)]]
 y += 2.5
 well_bottom = y
 y = tie_row("ntap1", y, "VDD")

@@ -57,13 +57,12 @@ xcascode3a gate3 NC fold3 VSS sg13_lv_nmos w=2u l=1u
 xcascode3b gate3 NC fold3 VSS sg13_lv_nmos w=2u l=1u
 
 * fold loads
-* one PB unit, 80 um2 at gm/I 7.7 /V, in halves
-xload1a gate1 PB VDD VDD sg13_lv_pmos w=2u l=20u
-xload1b gate1 PB VDD VDD sg13_lv_pmos w=2u l=20u
-xload2a gate2 PB VDD VDD sg13_lv_pmos w=2u l=20u
-xload2b gate2 PB VDD VDD sg13_lv_pmos w=2u l=20u
-xload3a gate3 PB VDD VDD sg13_lv_pmos w=2u l=20u
-xload3b gate3 PB VDD VDD sg13_lv_pmos w=2u l=20u
+* one PB unit, 80 um2 at gm/I 7.7 /V
+* Keep each load whole. In halves of 2 um they left the PB unit's width and moved the offsets at
+* fast_hot by 0.35 to 0.5 mV.
+xload1 gate1 PB VDD VDD sg13_lv_pmos w=4u l=20u
+xload2 gate2 PB VDD VDD sg13_lv_pmos w=4u l=20u
+xload3 gate3 PB VDD VDD sg13_lv_pmos w=4u l=20u
 
 * second stages
 * Keep these narrow. A wide stage at fast_hot sits at VSG 0.25 V, which leaves
@@ -71,11 +70,10 @@ xload3b gate3 PB VDD VDD sg13_lv_pmos w=2u l=20u
 * At l = 0.5 um the drain-induced shift moved the winner's gate by 30 mV over
 * the range of X at fast_hot, which gate3 cannot follow. At l = 1 um it moved
 * 10 mV but WTA2's follower fell to 53 deg at fast_hot; 0.75 um sits between.
-* in halves, interdigitated
-xstage1a X gate1 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
-xstage1b X gate1 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
-xstage2a X gate2 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
-xstage2b X gate2 VDD VDD sg13_lv_pmos w=1.5u l=0.75u
+* Keep each stage whole, as the sense device and the clamp replica copy it. In halves of 1.5 um
+* they moved WTA2's offset at fast_hot from -2.0 to +2.4 mV.
+xstage1 X gate1 VDD VDD sg13_lv_pmos w=3u l=0.75u
+xstage2 X gate2 VDD VDD sg13_lv_pmos w=3u l=0.75u
 
 * compensation
 * 200 fF for 1 MHz at fast_hot with X high
