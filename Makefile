@@ -1,5 +1,5 @@
 CONFIG := signoff/darmedianvoter.toml
-BLOCKS := bias rank_lta
+BLOCKS := bias rank_lta rank_wta
 BENCHES := function dc step loop loop_bus held idd
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
