@@ -4,6 +4,9 @@
 set wr_singlescale
 set wr_vecnames
 
+* The extracted cells have thousands of nodes, and keeping every node of 192 AC runs took 5 GB.
+save v(x_lta1) v(x_wta1) v(x_lta2) v(x_wta2) v(drive_lta1) v(drive_wta1) v(drive_lta2) v(drive_wta2) i(vfollow_lta1) i(vfollow_wta1) i(vfollow_lta2) i(vfollow_wta2) i(vtail_lta1) i(vtail_wta1) i(vtail_lta2) i(vtail_wta2)
+
 * The loser sits above the winner in a loser-take-all cell and below it in a winner-take-all cell.
 * compose reads "1 -1" as one difference, so we store 0 and 1.
 compose winner_take_all values 0 1 0 1
@@ -73,6 +76,7 @@ foreach end low high
         let probe_i = i(vfollow_{$cell})
         wrdata {$prefix}_{$cell}_y{$state}_{$end}_{$distance}_current.txt probe_v probe_i
         alter ifollow_{$cell} ac = 0
+        destroy all
 
         if bus < 1
           alter vtail_{$cell} ac = 1
@@ -87,6 +91,7 @@ foreach end low high
           let probe_i = i(vtail_{$cell})
           wrdata tail_{$cell}_y{$state}_{$end}_{$distance}_current.txt probe_v probe_i
           alter itail_{$cell} ac = 0
+          destroy all
         end
 
         let distance_index = distance_index + 1
