@@ -157,9 +157,10 @@ def resistors(y):
 y = resistors(1.0)
 
 # bulk-driven row Y1 Y2 X X Y2 Y1, a well each
-WELLS = ["VDD", "well1", "well2", "well3", "well3", "well2", "well1", "VDD"]
-# dummies tied to their own taps
-INPUT = [("pmos", 20, 2.5, 4, "tap", "tap", "tap") if well == "VDD" else
+# Dummies tie to their own taps, on VGP. On VDD, Magic gives one dummy the whole tap diffusion of VDD as
+# its source junction (400 um2), and ngspice's operating point then fails at slow_cold.
+WELLS = ["VGP", "well1", "well2", "well3", "well3", "well2", "well1", "VGP"]
+INPUT = [("pmos", 20, 2.5, 4, "tap", "tap", "tap") if well == "VGP" else
          ("pmos", 20, 2.5, 4, "T", "VGP", {"well1": "drain1", "well2": "drain2", "well3": "drain3"}[well])
          for well in WELLS]
 y_well_line = stack(list(dict.fromkeys(WELLS)), y + 0.5, 1)
@@ -169,7 +170,7 @@ for (x, width), well in zip(edges, WELLS):
     # Inset the taps, so that the buried layers under them keep 3.2 um apart (NBL.c).
     place(pcell("ntap1", w=um(width - 0.6), l="1u"), x + 0.3, y_tap)
     hook(well, x + width / 2, y_tap + 0.5, y_well_line[well])
-    if well == "VDD":
+    if well == "VGP":
         rect("Metal1", x, y_tap + 0.03, x + width, y_tap + 0.97)
     rect("NWell", x - 0.6, y_tap - 0.3, x + width + 0.6, y_channel + 1.0)
 
