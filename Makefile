@@ -30,8 +30,8 @@ mismatch:
 	signoff sim $(CONFIG) mismatch --schematic --out build/mismatch
 
 # function and dc at the crossings of the ranges, once and outside CI, written to doc/crossings.rst
-crossings:
-	-signoff sim signoff/crossings.toml function dc -j 6 --out build/crossings
+crossings: layout
+	-signoff sim signoff/crossings.toml function dc rank_lta_loop rank_wta_loop bias_unit -j 6 --out build/crossings
 	$(PYTHON) bench/crossings_table.py signoff/crossings.toml build/crossings/spec/values.csv doc/crossings.rst
 
 test: unit signoff
