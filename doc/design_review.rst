@@ -42,7 +42,7 @@ covers it. The first figure is the schematic's at tt from that bench, unless the
      - misses phase_margin, slows settling
      - The tail loop runs its folded branch at several times Ib with short devices and has its own
        compensation at M3's drain node.
-     - loop bench, tail loop unity-gain frequency and margin: at tt the LTA tail loops cross at 6.0 times their cell's highest follower crossover, but the WTA tail loops only at 3.4 times (5.4 MHz against 1.58 MHz in WTA2). The worst tail margin at tt is 51.8 degrees, in LTA2. Over the corners the WTAs reach 3.0 to 4.4 times and the LTAs 4.6 times at fast_hot. WTA1's tail loop has 46.8 degrees at slow_cold and 47.2 at fast_hot. Still open and listed
+     - loop bench, tail loop unity-gain frequency and margin. The first cut reached only 3.0 to 4.4 times in the WTA, and the second round (S3) dropped the five-times rule for the margins with the tail loop closed. The ratio is printed for information
    * - R5
      - The well transconductance spreads by 2.5 times over the corners and the input range, so one
        compensation cannot serve both ends.
@@ -71,6 +71,103 @@ covers it. The first figure is the schematic's at tt from that bench, unless the
      - The figure is the largest absolute pin current over both held levels, all three inputs and the whole
        sweep. The measurement's tests feed known currents of each sign and in both orders.
      - held bench at fast_hot, 1.32 V: 0.62 uA
+
+
+Second round
+------------
+
+The first cut was then run at the three corners and read against the plan, and a second reading estimated
+by hand what the next stages would meet. Cases F were seen in simulation and cases S are those estimates. The
+schematic figures come from `signoff sim` runs of each bench on the netlists committed here, and the
+extracted figures from `signoff run` with rank_lta, rank_wta and bias drawn and extracted. Both name the
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - F1
+     - WTA1's tail loop had 46.8 degrees at slow_cold and 47.2 at fast_hot and rang after a spike, and
+       its rhigh zero moves against the loop's transconductance over the corners.
+     - misses tail_loop_phase_margin
+     - A 1 uA anchor device at T with its well at X, a 3 to 1 tail mirror, and a triode pMOS zero gated
+       from gate3 with 610 fF. The LTA's zero is a triode nMOS gated from NB with 700 fF.
+     - loop bench, every state: WTA tail loops at least 61.5 degrees on the schematic at every corner.
+       Extracted, WTA2's tail loop has TAIL_SC degrees at slow_cold with its loser at a rail, still listed
+   * - F2
+     - A losing LTA drain rested at VSS, so LTA2 overshot C by 175 mV on a spike at slow_cold and LTA1's
+       top-of-range step took 2.22 us.
+     - misses function and settling at slow_cold
+     - nMOS clamps hold each losing drain about 0.15 V under the winner's. They draw from T, so the tail
+       carries three loads in every state.
+     - function bench: 0 wrong picks on the schematic at every corner, and LTA2 overshoots C by about
+       25 mV. Extracted at slow_cold one check misses by 1.3 mV, when A steps to 0 V and max_ab dips (F1's
+       row in the pending list)
+   * - F3
+     - Settling was 1.95 us at tt before extraction.
+     - misses settling after extraction
+     - The LTA clamps of F2 and the WTA hand-over clamps.
+     - step bench: 1.28, 1.32 and 0.91 us on the schematic (tt, slow_cold, fast_hot). Extracted
+       SETTLE_EX. The 1 us stretch row is missed
+   * - F4
+     - The NC replica was diode connected, so the fold nodes sat higher than the replica's.
+     - under the T headroom budget
+     - The replica's drain has a PB-unit load and a source follower sets NC, with 150 fF for its loop.
+     - dc bench, T above the balancing nodes: HEADROOM_EX mV extracted (tt, slow_cold, fast_hot). The
+       fix gained only 3 mV in the WTA at fast_hot, and the LTA sets the least at slow_cold. Listed
+   * - F5
+     - Cell offsets at fast_hot were -3.6 and -4.2 mV in the LTA, and the WTA clamps leaked into the
+       winner's gate.
+     - under the 1.5 mV budget a cell
+     - LTA: self-cascoded stages and fold, a 9 mV degeneration and clamp copies. WTA: gate3 held at the
+       winner's gate level by a sense device copied from a stage, with a clamp copy on gate3.
+     - dc bench, each cell's worst offset, extracted: OFFSETS_EX. Three recorded attempts a cell, in
+       the failure notes. Listed
+   * - F6
+     - A mismatch sweep once converged with both LTA outputs near 0.07 V.
+     - could hide a stuck state
+     - The function bench starts every rank output at 0 V and at VDD with the supply up, and judges
+       OUT and every cell at the end.
+     - function bench: both runs give 0 wrong picks and 0 cell misses at every corner, extracted
+   * - S1
+     - Every loop case held the loser 0.1 V away, while a WTA loser more than 0.12 V below saturates its
+       fold sink and lowers the T pole.
+     - hid F1
+     - Loop and loop_bus cases with the loser 0.1 V away, 0.3 V away and at a rail, in both states at
+       both ends, and the function bench judges every rank output against its own inputs.
+     - The estimate was right. WTA1's tail loop had 18.2 degrees at tt with a loser at a rail before the
+       fix of F1
+   * - S2
+     - The LTA's load knee follows the rhigh degeneration while the winner's drain follows the nMOS, so
+       ff devices with wcs passives at 125 C could give -7 to -8 mV a cell.
+     - could break selection_error
+     - The degeneration is cut to 9 mV, so the resistor corner moves the offset by about 0.4 mV. No
+       tracking degeneration was built.
+     - crossings: the first cut gave -6.5 and -7.6 mV at ff, wcs and 125 C, so the estimate was right.
+       With the fix the schematic gives -2.4 and -2.9 mV there. doc/crossings.rst has the drawn cells
+   * - S3
+     - Five times the tail crossover, 55 degrees and 40 uA cannot all hold in the WTA.
+     - contradictory budget
+     - The ratio no longer judges. The margins with the tail loop closed do, and the supply current is
+       kept block by block.
+     - loop bench: the least ratio is RATIO_EX extracted (tt, slow_cold, fast_hot), printed only
+   * - S4
+     - A Miller patch to the netlist alone would fail LVS once the cell is drawn, and 51.6 degrees at
+       fast_hot left no room for extraction.
+     - fault not caught by its row
+     - The Miller fault patches the netlist and the layout script together and redraws the cell. Every
+       follower has at least 55 degrees on the schematic.
+     - loop bench: at least 55.07 degrees on the schematic at fast_hot. Extracted PM_EX
+   * - S5
+     - The TM pull-downs sat in tm_decoder, which the flow's netlist will replace.
+     - an open TM pin could select two gates
+     - The pull-downs are a hand-written cell, tm_pulldown, and the function bench leaves TM open.
+     - function bench with TM open: 0 wrong picks at tt and fast_hot
 
 Cases worked without a fault
 ----------------------------

@@ -130,7 +130,7 @@ def tie_row(kind, y, net):
 RESISTORS = [
     (1, 14, 4, "Y1", "well1"), (1, 14, 4, "Y2", "well2"), (2, 4, 2, "XFB", "well3"),
     (2, 12.5, 2, "source1", "VSS"), (2, 12.5, 2, "source2", "VSS"), (2, 12.5, 2, "source3", "VSS"),
-    (2, 12.5, 2, "source0", "VSS"), (0.5, 18.75, 4, "null1", "drain1"), (0.5, 18.75, 4, "null2", "drain2"),
+    (2, 12.5, 2, "source0", "VSS"), (0.5, 21.25, 4, "null1", "drain1"), (0.5, 21.25, 4, "null2", "drain2"),
 ]
 
 

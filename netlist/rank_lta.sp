@@ -66,12 +66,12 @@ xshared X PB VDD VDD sg13_lv_pmos w=16u l=20u ng=4
 * miller compensation
 * 240 fF for a 1.5 to 1.7 MHz crossover at tt and fast_hot
 xmiller1 X null1 cap_cmim w=12.6u l=12.6u
-* 220 kOhm typ, about 130 kOhm at bcs and 125 C
+* 250 kOhm typ, about 150 kOhm at bcs and 125 C, for LTA2 at fast_hot once drawn
 * A longer resistor buys margin at fast_hot but pushes the slow_cold crossover
 * toward the tail loop, which then loses its margin.
-xnull1 null1 drain1 VSS rhigh w=0.5u l=75u
+xnull1 null1 drain1 VSS rhigh w=0.5u l=85u
 xmiller2 X null2 cap_cmim w=12.6u l=12.6u
-xnull2 null2 drain2 VSS rhigh w=0.5u l=75u
+xnull2 null2 drain2 VSS rhigh w=0.5u l=85u
 
 * tail device
 * three times the diode
