@@ -73,7 +73,7 @@ def main(config, values, output):
                 misses.append(f"{row['name']} at {corner}: {value:.4g} against {limit_text(row)}")
             lines.append(f"     - {value:.4g}{mark}")
 
-    lines += ["", f"The figures come from the {', '.join(sorted(netlists)) or 'no'} netlists.", "",
+    lines += ["", f"signoff marked the netlists of these runs as {' and '.join(sorted(netlists)) or 'none'}.", "",
               "Misses", "------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None."]
     Path(output).write_text("\n".join(lines) + "\n")

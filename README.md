@@ -24,37 +24,79 @@ from the kit's sg13_lv_nmos, sg13_lv_pmos, rhigh and cap_cmim, and the decoder u
                               └──► TBUS (00 OUT, 01 min_ab, 10 max_ab, 11 min_maxab_c)
 ```
 
+## Layout
+
+rank_lta, rank_wta and bias are drawn with the kit's PCells by one klayout.db script each in `layout/`,
+extracted by signoff, and simulated extracted in every voter bench. tmux, tm_decoder and tm_pulldown are not
+drawn, and their netlists stand in, with wire estimates for the wires between the cells in the top netlist.
+The pictures below come from `make layout`.
+
+| rank_lta | rank_wta | bias |
+|---|---|---|
+| ![rank_lta](doc/layout_rank_lta.png) | ![rank_wta](doc/layout_rank_wta.png) | ![bias](doc/layout_bias.png) |
+
+In each rank cell the bulk-driven devices sit in the common-centroid row Y1 Y2 X X Y2 Y1 with a dummy at each
+end, each half in an n-well of its own. Each drawn block has its own configuration (`signoff/rank_lta.toml`,
+`signoff/rank_wta.toml`, `signoff/bias.toml`), in which the kit's DRC finds no error, LVS matches, and the
+block's own row holds at the three corners. Their DRC reports show the latch-up rule LU.b and the wide-metal
+spacing rules M1.e and M2.e to M5.e among the rules that ran. The TopMetal2 rule TM2.c is a density rule,
+which signoff runs only on cells marked as density tiles, so it did not run on these blocks.
+
+| Block | Area | Own row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| rank_lta | 37,894 um2 | follower margin with the drawn bias, at least 50 deg | 80.1 deg | 87.2 deg | 55.7 deg |
+| rank_wta | 39,031 um2 | follower margin as WTA2 with the drawn bias, at least 50 deg | 71.9 deg | 55.4 deg | 59.0 deg |
+| bias | 8,629 um2 | unit current against IBIAS/2, at most 5 % | 1.73 % | 1.09 % | 1.97 % |
+
 ## Results
 
-Every figure below comes from the schematic (the SPICE netlists in `netlist/`, no layout yet), simulated
-in ngspice with the kit's models by the benches in `bench/`. Each was printed by
-`signoff sim signoff/darmedianvoter.toml BENCH --corner CORNER --schematic`, one bench at one corner, on
-the netlists committed with this table. `make` repeats the tt column (`make mismatch` the mismatch row),
-and CI's `signoff run` repeats them all. The mismatch row is 30 seeded samples at each of its corners. Bold
-figures miss their limit, and each such row stands in `signoff/pending` with its reason.
+Every figure below comes from signoff with rank_lta, rank_wta and bias extracted from their layouts, and the
+other blocks from their netlists, simulated in ngspice with the kit's models by the benches in `bench/`. The
+dc, mismatch, held and idd rows were printed by `signoff run signoff/darmedianvoter.toml`, and the others by
+`signoff sim signoff/darmedianvoter.toml BENCH`, on the netlists and layouts committed with this table. CI's
+`signoff run` repeats them all. The mismatch row is 30 seeded samples at each of its corners. Bold figures
+miss their limit, and each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Median picked in every ordering, wrong picks (function) | 0 | 0 | **1** | 0 |
-| Selection error, inputs 30 mV apart (dc) | at most 10 mV | 1.50 mV | 1.31 mV | 4.41 mV |
-| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 15.5 mV | 16.7 mV | not a row |
-| Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.95 us | **2.22 us** | 0.86 us |
-| Phase margin, every cell in both states (loop) | at least 50 deg | 58.9 deg | 70.9 deg | 51.6 deg |
-| Phase margin, every tail loop (loop) | at least 50 deg | 51.8 deg | **46.8 deg** | **47.2 deg** |
-| Phase margin on the 100 pF test bus (loop_bus) | at least 45 deg | 77.4 deg | 87.1 deg | 63.8 deg |
-| Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 5.45 mV | 2.59 mV | 10.96 mV |
-| Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.42 uA, 0.62 uA |
-| Supply current at 1.2 V (idd) | at most 40 uA | 36.2 uA | not a row | not a row |
+| Selection error, inputs 30 mV apart (dc) | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV |
+| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 19.4 mV | 22.0 mV | not a row |
+| Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.46 us | 1.67 us | 0.99 us |
+| Phase margin, every cell in both states (loop) | at least 50 deg | 63.7 deg | 73.0 deg | 51.0 deg |
+| Phase margin, every tail loop (loop) | at least 50 deg | 53.1 deg | **49.1 deg** | 58.7 deg |
+| Phase margin on the 100 pF test bus (loop_bus) | at least 45 deg | 74.2 deg | 85.2 deg | 60.7 deg |
+| Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV |
+| Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA |
+| Supply current at 1.2 V (idd) | at most 40 uA | 38.7 uA | not a row | not a row |
 | Model against transistors (model) | at most 3 mV | not built yet | | |
 | Production test against direct output (prodtest) | at most 2 mV | not built yet | | |
 | Decoder bench, reset test and flow | | not built yet | | |
 
-The stretch goals are 5 mV of selection error, met at every corner, and 1 us of settling, met only at
-fast_hot. The supply current is 35.9 uA at slow_cold (1.08 V) and 36.0 uA at fast_hot (1.32 V).
+The stretch goals are missed. The selection error is 5 mV or less only at tt, and settling takes 1 us or
+less nowhere. The function bench's one miss at slow_cold is a dip of OUT to 21.3 mV under the lower good
+channel, 1.3 mV past its allowance, when A steps to 0 V.
 
-The extra figures behind these rows are printed by each bench: each cell's offset (dc), each cell's offset
-sigma (mismatch), every loop's crossover and phase margin (loop), T at each held case (held), and gmb/gm of an
-input device (`make gmb`, 0.196 at tt, with gmb/Id 5.5 /V).
+The design-review budgets are rows of the configuration as well, and most are still missed on the drawn
+cells (each is listed in `signoff/pending`).
+
+| Budget | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Offset of LTA1, LTA2 (dc) | within 1.5 mV | 1.05, 1.05 mV | **1.73, 1.73 mV** | **-2.08, -2.61 mV** |
+| Offset of WTA1, WTA2 (dc) | within 1.5 mV | -1.48, **-2.47** mV | **-2.01, -3.62 mV** | **-1.68, -2.24 mV** |
+| Offset sigma of LTA1, WTA1, LTA2, WTA2 (mismatch) | at most 4 mV | 2.02, 3.92, 1.82, 2.84 mV | 2.07, **4.34**, 1.91, 3.23 mV | not a row |
+| T above the balancing first-stage nodes (dc) | at least 100 mV | **98.8 mV** | **70.6 mV** | **83.8 mV** |
+| Tail crossover over the cell's own highest follower crossover (loop) | printed only | 0.95 | 0.60 | 1.12 |
+
+The supply current at tt splits by block as `signoff sim signoff/darmedianvoter.toml supply_blocks --corner
+tt` prints it. The bias figure counts IBIAS.
+
+| Block | bias | LTA1 | WTA1 | LTA2 | WTA2 | tmux and decoder | total |
+|---|---|---|---|---|---|---|---|
+| Supply current | 4.45 uA | 6.87 uA | 7.38 uA | 6.87 uA | 13.16 uA | 0.02 uA | 38.7 uA |
+
+The crossings of the ranges that the three corners leave out are in `doc/crossings.rst`, written by `make
+crossings`.
 
 ## How the rank cells work
 
@@ -93,21 +135,24 @@ When Y1 is lower than Y2 in the LTA, input device 1 carries more than its load a
 drain2 falls to VSS. The stage on drain1 takes the whole shared source current and pulls X down until
 the well of M3 balances Y1, so X follows the lower input. In the WTA the winner is the stage with the
 least input current, and in the LTA it is the stage with the most. A loser only cuts its own second stage
-off, so it cannot move the winner's balance.
+off, so it cannot move the winner's balance. An nMOS clamp fed from T holds each losing LTA drain about 0.15 V under the
+winner's, as the pMOS clamps do for the WTA's losing gates.
 
 ## Setting up and running
 
-The project needs ngspice (45 or newer, with OSDI), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
-NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool and comes with the
+The project needs ngspice (45 or newer, with OSDI), KLayout with its Python, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool and comes with the
 machine. Its last line is the verdict, and only SIGNOFF PASS on that last line is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
-    make          # every voter bench at tt on the schematic, and the table of results
-    make test     # the measurement tests, then signoff run on signoff/darmedianvoter.toml (what CI runs)
+    make          # draws the blocks, then every voter bench at tt with them extracted, and the table of results
+    make test     # the measurement tests, then signoff run on each drawn block and on the voter (what CI runs)
 
 `.ci/run` installs what is missing, calls `make test`, and prints the pending list and its own run time.
-`make gmb` prints gmb/gm of an input device at tt, and `make mismatch` runs the 30 mismatch samples at tt
-and slow_cold.
+`make test` runs `signoff/bias.toml`, `signoff/rank_lta.toml` and `signoff/rank_wta.toml` before
+`signoff/darmedianvoter.toml`, so its last line is the voter's verdict. `make layout` draws the blocks,
+`make gmb` prints gmb/gm of an input device at tt, `make mismatch` runs the 30 mismatch samples at tt and
+slow_cold, and `make crossings` runs the crossings outside CI.
 
 ## Pins
 
@@ -124,8 +169,9 @@ and slow_cold.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `rank_lta`, `rank_wta`, `bias`, `tmux`, `tm_decoder`, and the top `darmedianvoter` |
-| `bench/` | ngspice decks for each row, and `measure.py`, which turns their tables into figures |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `doc/` | the design review and the design failures |
+| `netlist/` | one block a file: `rank_lta`, `rank_wta`, `bias`, `tmux`, `tm_decoder`, `tm_pulldown`, and the top `darmedianvoter` |
+| `layout/` | one drawing script a drawn block, and `png.py` for their pictures |
+| `bench/` | ngspice decks for each row, `measure.py`, which turns their tables into figures, and the crossings table |
+| `signoff/` | the locked limits, the voter's and each drawn block's configuration, the crossings configuration and the pending list |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design failures, the crossings and the layout pictures |
