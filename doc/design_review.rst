@@ -98,7 +98,7 @@ corner.
      - A 1 uA anchor device at T with its well at X, a 3 to 1 tail mirror, and a triode pMOS zero gated
        from gate3 with 610 fF. The LTA's zero is a triode nMOS gated from NB with 700 fF.
      - loop bench, every state: WTA tail loops at least 61.5 degrees on the schematic at every corner.
-       Extracted, WTA2's tail loop has TAIL_SC degrees at slow_cold with its loser at a rail, still listed
+       Extracted, WTA2's tail loop has 49.1 degrees at slow_cold with its loser at a rail, still listed
    * - F2
      - A losing LTA drain rested at VSS, so LTA2 overshot C by 175 mV on a spike at slow_cold and LTA1's
        top-of-range step took 2.22 us.
@@ -113,12 +113,12 @@ corner.
      - misses settling after extraction
      - The LTA clamps of F2 and the WTA hand-over clamps.
      - step bench: 1.28, 1.32 and 0.91 us on the schematic (tt, slow_cold, fast_hot). Extracted
-       SETTLE_EX. The 1 us stretch row is missed
+       1.46, 1.67 and 0.99 us. The 1 us stretch row is missed
    * - F4
      - The NC replica was diode connected, so the fold nodes sat higher than the replica's.
      - under the T headroom budget
      - The replica's drain has a PB-unit load and a source follower sets NC, with 150 fF for its loop.
-     - dc bench, T above the balancing nodes: HEADROOM_EX mV extracted (tt, slow_cold, fast_hot). The
+     - dc bench, T above the balancing nodes: 98.8, 70.6 and 83.8 mV extracted (tt, slow_cold, fast_hot). The
        fix gained only 3 mV in the WTA at fast_hot, and the LTA sets the least at slow_cold. Listed
    * - F5
      - Cell offsets at fast_hot were -3.6 and -4.2 mV in the LTA, and the WTA clamps leaked into the
@@ -126,7 +126,7 @@ corner.
      - under the 1.5 mV budget a cell
      - LTA: self-cascoded stages and fold, a 9 mV degeneration and clamp copies. WTA: gate3 held at the
        winner's gate level by a sense device copied from a stage, with a clamp copy on gate3.
-     - dc bench, each cell's worst offset, extracted: OFFSETS_EX. Three recorded attempts a cell, in
+     - dc bench, each cell's worst offset, extracted: LTA1 and LTA2 1.05 mV at tt, 1.73 mV at slow_cold and -2.08 and -2.61 mV at fast_hot, WTA1 -1.48, -2.01 and -1.68 mV, WTA2 -2.47, -3.62 and -2.24 mV. Three recorded attempts a cell, in
        the failure notes. Listed
    * - F6
      - A mismatch sweep once converged with both LTA outputs near 0.07 V.
@@ -149,20 +149,20 @@ corner.
      - The degeneration is cut to 9 mV, so the resistor corner moves the offset by about 0.4 mV. No
        tracking degeneration was built.
      - crossings: the first cut gave -6.5 and -7.6 mV at ff, wcs and 125 C, so the estimate was right.
-       With the fix the schematic gives -2.4 and -2.9 mV there. doc/crossings.rst has the drawn cells
+       With the fix the drawn cells give -2.44 and -2.95 mV there, in the crossings table
    * - S3
      - Five times the tail crossover, 55 degrees and 40 uA cannot all hold in the WTA.
      - contradictory budget
      - The ratio no longer judges. The margins with the tail loop closed do, and the supply current is
        kept block by block.
-     - loop bench: the least ratio is RATIO_EX extracted (tt, slow_cold, fast_hot), printed only
+     - loop bench: the least ratio is 0.95, 0.60 and 1.12 extracted (tt, slow_cold, fast_hot), printed only
    * - S4
      - A Miller patch to the netlist alone would fail LVS once the cell is drawn, and 51.6 degrees at
        fast_hot left no room for extraction.
      - fault not caught by its row
      - The Miller fault patches the netlist and the layout script together and redraws the cell. Every
        follower has at least 55 degrees on the schematic.
-     - loop bench: at least 55.07 degrees on the schematic at fast_hot. Extracted PM_EX
+     - loop bench: at least 55.07 degrees on the schematic at fast_hot. Extracted 63.7, 73.0 and 51.0 degrees (tt, slow_cold, fast_hot), and the fault is in the faults check
    * - S5
      - The TM pull-downs sat in tm_decoder, which the flow's netlist will replace.
      - an open TM pin could select two gates
