@@ -11,7 +11,7 @@ all: results
 # drawn blocks, each script writing its GDS under build/layout and its picture under doc
 layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.py layout/png.py
+build/layout/%.gds: layout/%.py layout/draw.py layout/png.py
 	$(KLAYOUT) $<
 
 # voter benches at tt with the drawn blocks extracted, and the table of results

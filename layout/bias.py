@@ -8,40 +8,15 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-import png  # noqa: E402
+import draw  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "layout", "bias.gds")
 PNG = os.path.join(ROOT, "doc", "layout_bias.png")
 PORTS = ["IBIAS", "VDD", "VSS", "NB", "PB", "VGP", "NC"]
 
-ly = db.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("bias")
-LAYER = {name: ly.layer(number, kind) for name, (number, kind) in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0)}.items()}
-cache = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cache:
-        cache[key] = ly.create_cell(name, "SG13_dev", params)
-    return cache[key]
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(bottom, top_layer, x, y, columns=1, rows=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+drawing = draw.Drawing("bias")
+ly, top, LAYER = drawing.layout, drawing.top, drawing.layers
+pcell, place, rect, via, um = drawing.pcell, drawing.place, drawing.rect, drawing.via, draw.um
 
 
 # devices, bottom row first: name, kind, total w, l, fingers, (even strips, odd strips, gate)
@@ -194,7 +169,4 @@ for net in PORTS:
     for layer in ("Metal3.pin", "Metal3.text"):
         top.shapes(LAYER[layer]).insert(db.DText(net, db.DTrans(x, height + 0.5)))
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-ly.write(GDS)
-png.write(GDS, PNG)
-print(f"bias: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {GDS}, {PNG}")
+drawing.write(GDS, PNG)

@@ -5,11 +5,9 @@
 import os
 import sys
 
-import klayout.db as db
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-import png  # noqa: E402
+import draw  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "layout", "rank_wta.gds")
 PNG = os.path.join(ROOT, "doc", "layout_rank_wta.png")
@@ -18,37 +16,9 @@ WIDE = {"VSS", "VDD"}
 MILLER = 11.5                         # side of each Miller capacitor
 TAIL_CAP = 20.0
 
-ly = db.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("rank_wta")
-LAYER = {name: ly.layer(number, kind) for name, (number, kind) in {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25), "NWell": (31, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}.items()}
-cache = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cache:
-        cache[key] = ly.create_cell(name, "SG13_dev", params)
-    return cache[key]
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(bottom, top_layer, x, y, columns=1, rows=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
-
-
-def um(value):
-    return f"{value:g}u"
+drawing = draw.Drawing("rank_wta")
+ly, top, LAYER = drawing.layout, drawing.top, drawing.layers
+pcell, place, rect, via, um = drawing.pcell, drawing.place, drawing.rect, drawing.via, draw.um
 
 
 LINE = 0.3
@@ -309,24 +279,7 @@ for net in sorted(spots, key=median_x):
         x = max(TRUNK_X[other] + spacing(net, other) for other in blocking)
     TRUNK_X[net] = x
 assert max(TRUNK_X.values()) < X_DEVICES + 4.0, "trunks run off the device area"
-for net, places in spots.items():
-    x_trunk = TRUNK_X[net]
-    half = 0.6 if net in WIDE else 0.25
-    heights = sorted({y_line for _, y_line in places})
-    rect("Metal3", x_trunk - half, heights[0] - 0.5, x_trunk + half, heights[-1] + 0.5)
-    for y_line in heights:
-        xs = [x for x, y_spot in places if y_spot == y_line] + [x_trunk]
-        rect("Metal2", min(xs) - 0.3, y_line - LINE / 2, max(xs) + 0.3, y_line + LINE / 2)
-        via("Metal2", "Metal3", x_trunk, y_line, columns=2 if net in WIDE else 1)
+drawing.trunks(spots, TRUNK_X, WIDE, LINE)
+drawing.label_trunks(PORTS, TRUNK_X, spots)
 
-# port labels at the top ends of the trunks
-for net in PORTS:
-    x, y_end = TRUNK_X[net], max(y_line for _, y_line in spots[net]) + 0.5
-    rect("Metal3.pin", x - 0.25, y_end - 1.0, x + 0.25, y_end)
-    for layer in ("Metal3.pin", "Metal3.text"):
-        top.shapes(LAYER[layer]).insert(db.DText(net, db.DTrans(x, y_end - 0.5)))
-
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-ly.write(GDS)
-png.write(GDS, PNG)
-print(f"rank_wta: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {GDS}, {PNG}")
+drawing.write(GDS, PNG)
