@@ -22,13 +22,8 @@ xfollow3a fold3 VGP T well3 sg13_lv_pmos w=20u l=2.5u ng=4
 xfollow3b fold3 VGP T well3 sg13_lv_pmos w=20u l=2.5u ng=4
 
 * T anchor
-* A loser more than about 0.12 V below the winner saturates its fold sink, its
-* drain rises to T and its channel leaves T, so T loses a third of its
-* conductance and gains the loser's inverted channel. The T pole fell from
-* about 17 to 5 MHz, under the tail crossover. This short device, with its well
-* at X like M3, carries about 1 uA straight to VSS in every state. It holds
-* the T pole up, and above the tail loop's bandwidth it carries X to T as M3
-* does, so the follower keeps more of its loop gain there.
+* A far loser's channel leaves T, and the T pole then fell under the tail
+* crossover. This device, with its well at X, holds 1 uA at T in every state.
 xanchor VSS VGP T XFB sg13_lv_pmos w=32u l=0.5u ng=8
 
 * tail
@@ -93,15 +88,9 @@ xoutextraa X NBX VSS VSS sg13_lv_nmos w=8u l=40u ng=4
 xoutextrab X NBX VSS VSS sg13_lv_nmos w=8u l=40u ng=4
 
 * tail loop
-* The sense device is a copy of one second stage at its current density, so
-* gate3 sits at the winner's gate in both cells and load3 and the winner's load
-* see the same voltage. WTA1's stages carry 2 uA and WTA2's 6 uA, so the
-* sense device carries three times more in WTA2: the NBX sink adds the
-* difference at the sense node, outside the mirror. That sink is short, since
-* an NB unit of 128 um2 sat in triode at fast_hot and put a pole at the sense
-* node. With gate3 off the winner's gate by 57 mV (the first cut), the loads'
-* knee and the clamp leakage gave WTA1 4.2 mV at fast_hot.
-* The diodes are long to lift the sense node above the NBX sink's knee.
+* The sense device copies a second stage at its current density, so gate3 sits
+* at the winner's gate. WTA2's larger share comes from the short NBX sink at the
+* sense node, outside the mirror, since a long one sat in triode at fast_hot.
 xsense sense gate3 VDD VDD sg13_lv_pmos w=0.6u l=0.75u
 xsensediode sense sense VSS VSS sg13_lv_nmos w=0.3u l=2u
 xsensemirror TD sense VSS VSS sg13_lv_nmos w=0.3u l=2u
@@ -110,14 +99,9 @@ xsenseextra sense NBX VSS VSS sg13_lv_nmos w=0.45u l=5u
 xtaildiode TD TD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * tail loop compensation
-* 610 fF from gate3 to a zero device at VDD. The zero device is a triode copy
-* of the sense device's bias: its gate is gate3 and its source VDD, so it sees
-* the sense device's source-gate voltage and its conductance follows the
-* sense device's transconductance over the corners and states, where an rhigh
-* zero moved 0.6 to 1.4 times against it and left fast_hot at 48 to 55 deg.
-* A longer zero device lifts the plateau and the slow_cold crossover runs into
-* the T pole (l = 1.5 um: 10 to 13 MHz and no margin), a shorter one or a
-* smaller capacitor leaves WTA2 under 50 deg at fast_hot.
+* The zero is a triode pMOS at the sense device's source-gate voltage, so its
+* conductance follows the loop's transconductance over the corners, where an
+* rhigh zero moves against it.
 xtailcap gate3 tailnull cap_cmim w=20u l=20u
 xtailnull tailnull gate3 VDD VDD sg13_lv_pmos w=1.2u l=0.75u
 
@@ -135,8 +119,6 @@ xclampextra clampbias NBX VSS VSS sg13_lv_nmos w=4u l=40u ng=2
 * Each clamp's well sits at its gate node, so each needs a well of its own.
 xclamp1 VSS clampbias gate1 gate1 sg13_lv_pmos w=0.3u l=2u
 xclamp2 VSS clampbias gate2 gate2 sg13_lv_pmos w=0.3u l=2u
-* The same clamp on gate3. Gate3 sits at the winner's gate, so it leaks what
-* the winner's clamp leaks (2 to 7 nA at fast_hot) and M3 balances as the
-* winner does.
+* same clamp on gate3, so M3 leaks what the winner's clamp leaks
 xclamp3 VSS clampbias gate3 gate3 sg13_lv_pmos w=0.3u l=2u
 .ends rank_wta
