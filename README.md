@@ -51,17 +51,16 @@ which signoff runs only on cells marked as density tiles, so it did not run on t
 ## Results
 
 Every figure below comes from signoff with rank_lta, rank_wta and bias extracted from their layouts, and the
-other blocks from their netlists, simulated in ngspice with the kit's models by the benches in `bench/`. The
-dc, mismatch, held and idd rows were printed by `signoff run signoff/darmedianvoter.toml`, and the others by
-`signoff sim signoff/darmedianvoter.toml BENCH`, on the netlists and layouts committed with this table. CI's
-`signoff run` repeats them all. The mismatch row is 30 seeded samples at each of its corners. Bold figures
+other blocks from their netlists, simulated in ngspice with the kit's models by the benches in `bench/`. Each
+was printed by CI's `signoff run signoff/darmedianvoter.toml` on the netlists and layouts committed with this
+table. The mismatch row is 30 seeded samples at each of its corners. Bold figures
 miss their limit, and each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Median picked in every ordering, wrong picks (function) | 0 | 0 | **1** | 0 |
 | Selection error, inputs 30 mV apart (dc) | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV |
-| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 19.4 mV | 22.0 mV | not a row |
+| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 16.9 mV | 18.4 mV | not a row |
 | Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.46 us | 1.67 us | 0.99 us |
 | Phase margin, every cell in both states (loop) | at least 50 deg | 63.7 deg | 73.0 deg | 51.0 deg |
 | Phase margin, every tail loop (loop) | at least 50 deg | 53.1 deg | **49.1 deg** | 58.7 deg |
@@ -84,12 +83,12 @@ cells (each is listed in `signoff/pending`).
 |---|---|---|---|---|
 | Offset of LTA1, LTA2 (dc) | within 1.5 mV | 1.05, 1.05 mV | **1.73, 1.73 mV** | **-2.08, -2.61 mV** |
 | Offset of WTA1, WTA2 (dc) | within 1.5 mV | -1.48, **-2.47** mV | **-2.01, -3.62 mV** | **-1.68, -2.24 mV** |
-| Offset sigma of LTA1, WTA1, LTA2, WTA2 (mismatch) | at most 4 mV | 2.02, 3.92, 1.82, 2.84 mV | 2.07, **4.34**, 1.91, 3.23 mV | not a row |
+| Offset sigma of LTA1, WTA1, LTA2, WTA2 (mismatch) | at most 4 mV | 1.72, 3.92, 2.27, 2.84 mV | 1.79, **4.34**, 2.28, 3.23 mV | not a row |
 | T above the balancing first-stage nodes (dc) | at least 100 mV | **98.8 mV** | **70.6 mV** | **83.8 mV** |
 | Tail crossover over the cell's own highest follower crossover (loop) | printed only | 0.95 | 0.60 | 1.12 |
 
-The supply current at tt splits by block as `signoff sim signoff/darmedianvoter.toml supply_blocks --corner
-tt` prints it. The bias figure counts IBIAS.
+The supply current at tt splits by block as the supply_blocks bench of the same run prints it. The bias
+figure counts IBIAS.
 
 | Block | bias | LTA1 | WTA1 | LTA2 | WTA2 | tmux and decoder | total |
 |---|---|---|---|---|---|---|---|
