@@ -35,6 +35,24 @@ class Drawing:
     def via(self, bottom, top_layer, x, y, columns=1, rows=1):
         self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
 
+    def device(self, kind, w, l, fingers, x, y, nets, y_below, y_above, hook):
+        """One MOS with its channel bottom at (x, y). Even strips hook down to the source net's line, odd strips
+        up to the drain net's, and a poly bar under the channel joins the fingers to the gate net's line.
+        Returns the device's width."""
+        source, gate, drain = nets
+        self.place(self.pcell(kind, w=um(w), l=um(l), ng=str(fingers)), x, y)
+        pitch = l + 0.38
+        for k in range(fingers + 1):
+            strip = x + 0.15 + k * pitch
+            if k % 2 == 0:
+                hook(source, strip, y, y_below[source])
+            else:
+                hook(drain, strip, y + w / fingers, y_above[drain])
+        self.rect("GatPoly", x + 0.34, y - 0.18, x + 0.15 + fingers * pitch - 0.19, y - 0.6)
+        self.via("GatPoly", "Metal1", x + 0.34 + l / 2, y - 0.45)
+        hook(gate, x + 0.34 + l / 2, y - 0.45, y_below[gate])
+        return fingers * pitch + 0.3
+
     def trunks(self, spots, trunk_x, wide, line):
         """A Metal3 trunk a net over the heights of its lines, and each Metal2 line from its vias to the trunk."""
         for net, places in spots.items():

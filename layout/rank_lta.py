@@ -60,19 +60,8 @@ def row(devices, floor, x=0.0, gap=1.2, y_tap=None):
     y_above = stack(above, y + height + 0.8, 1)
     y_below["tap"] = y_above["tap"] = y_tap
     edges = []
-    for kind, w, l, fingers, source, gate, drain in devices:
-        place(pcell(kind, w=um(w), l=um(l), ng=str(fingers)), x, y)
-        pitch = l + 0.38
-        for k in range(fingers + 1):
-            strip = x + 0.15 + k * pitch
-            if k % 2 == 0:
-                hook(source, strip, y, y_below[source])
-            else:
-                hook(drain, strip, y + w / fingers, y_above[drain])
-        rect("GatPoly", x + 0.34, y - 0.18, x + 0.15 + fingers * pitch - 0.19, y - 0.6)
-        via("GatPoly", "Metal1", x + 0.34 + l / 2, y - 0.45)
-        hook(gate, x + 0.34 + l / 2, y - 0.45, y_below[gate])
-        width = fingers * pitch + 0.3
+    for kind, w, l, fingers, *nets in devices:
+        width = drawing.device(kind, w, l, fingers, x, y, nets, y_below, y_above, hook)
         edges.append((x, width))
         x += width + gap
     return max(y_above[net] for net in above) + 0.5, y, edges
