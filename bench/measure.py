@@ -277,13 +277,17 @@ def function_bench(folder):
     say("wrong_picks", total_wrong + total_misses)
 
 
+DC_COLUMNS = ("v(source_a)", "v(source_b)", "v(source_c)", "v(a)", "v(b)", "v(c)", "v(out)",
+              "v(xvoter.min_ab)", "v(xvoter.max_ab)", "v(xvoter.min_maxab_c)") + tuple(
+    f"v(xvoter.x{cell}.{node})" for cell, nodes in FIRST_STAGE.items() for node in ("t",) + nodes)
+
+
 def dc_points(folder, pattern):
     """Every table of a DC bench joined into one set of points."""
     joined = {}
     for path in tables(folder, pattern):
         table = read_table(path)
-        for name in ("v(source_a)", "v(source_b)", "v(source_c)", "v(a)", "v(b)", "v(c)", "v(out)",
-                     "v(xvoter.min_ab)", "v(xvoter.max_ab)", "v(xvoter.min_maxab_c)"):
+        for name in DC_COLUMNS:
             joined.setdefault(name, []).append(column(table, name, path))
     return {name: np.concatenate(parts) for name, parts in joined.items()}
 
@@ -292,24 +296,21 @@ def cell_errors(points):
     return {cell: cell_error(*(points[node] for node in CELL_NODES[cell]), CELLS[cell]) for cell in CELLS}
 
 
-def headroom(folder, pattern):
+def headroom(points):
     """Per cell, the least of T less the first-stage nodes that balance, over every spaced point.
 
     Those are the follower's node and the winning input's. A losing node sits at a rail or at T by design.
     """
     least = {}
-    for path in tables(folder, pattern):
-        table = read_table(path)
-        for cell, (first, second, follower) in FIRST_STAGE.items():
-            node = lambda name: column(table, f"v(xvoter.x{cell}.{name})", path)
-            y1, y2 = (column(table, name, path) for name in CELL_NODES[cell][:2])
-            winner_first = y1 < y2 if CELLS[cell] == "min" else y1 > y2
-            balancing = np.maximum(node(follower), np.where(winner_first, node(first), node(second)))
-            keep = np.abs(y1 - y2) >= SPACING
-            if keep.any():
-                least[cell] = min(least.get(cell, math.inf), float(np.min((node("t") - balancing)[keep])))
-    if set(least) != set(FIRST_STAGE):
-        raise MeasureError(f"no spaced point judges the headroom of {sorted(set(FIRST_STAGE) - set(least))}")
+    for cell, (first, second, follower) in FIRST_STAGE.items():
+        node = lambda name: points[f"v(xvoter.x{cell}.{name})"]
+        y1, y2 = (points[name] for name in CELL_NODES[cell][:2])
+        winner_first = y1 < y2 if CELLS[cell] == "min" else y1 > y2
+        balancing = np.maximum(node(follower), np.where(winner_first, node(first), node(second)))
+        keep = np.abs(y1 - y2) >= SPACING
+        if not keep.any():
+            raise MeasureError(f"no spaced point judges the headroom of {cell}")
+        least[cell] = float(np.min((node("t") - balancing)[keep]))
     return least
 
 
@@ -319,7 +320,7 @@ def dc_bench(folder):
     say("sel_error_mv", 1e3 * error)
     for cell, errors in cell_errors(points).items():
         say(f"offset_{cell}_mv", 1e3 * worst_signed(errors))
-    margins = headroom(folder, "sweep_*.txt")
+    margins = headroom(points)
     for cell, margin in margins.items():
         say(f"t_headroom_{cell}_mv", 1e3 * margin)
     say("t_headroom_min_mv", 1e3 * min(margins.values()))

@@ -265,7 +265,8 @@ class Benches(unittest.TestCase):
         """Two points per cell: the first input wins, then the second; the losing node sits at losing_level."""
         y1, y2 = np.array([0.6, 0.4]), np.array([0.4, 0.6])
         columns = {"v-sweep": np.array([0.0, 1.0]), "v(a)": y1, "v(b)": y2, "v(c)": y2,
-                   "v(xvoter.min_ab)": y2, "v(xvoter.max_ab)": y1, "v(xvoter.min_maxab_c)": y1}
+                   "v(xvoter.min_ab)": y2, "v(xvoter.max_ab)": y1, "v(xvoter.min_maxab_c)": y1, "v(out)": y1}
+        columns |= {f"v(source_{name})": columns[f"v({name})"] for name in "abc"}
         for cell, (first, second, follower) in measure.FIRST_STAGE.items():
             y1, y2 = (columns[name] for name in measure.CELL_NODES[cell][:2])
             winner_first = y1 < y2 if measure.CELLS[cell] == "min" else y1 > y2
@@ -278,7 +279,7 @@ class Benches(unittest.TestCase):
     def test_headroom_judges_the_winning_node_only(self):
         for losing_level in (0.0, 0.5):
             self.headroom_table(losing_level)
-            for margin in measure.headroom(self.folder, "sweep_*.txt").values():
+            for margin in measure.headroom(measure.dc_points(self.folder, "sweep_*.txt")).values():
                 self.assertAlmostEqual(margin, 0.12)
 
     def test_held_current_of_either_sign(self):
