@@ -96,9 +96,10 @@ corner.
        its rhigh zero moves against the loop's transconductance over the corners.
      - misses tail_loop_phase_margin
      - A 1 uA anchor device at T with its well at X, a 3 to 1 tail mirror, and a triode pMOS zero gated
-       from gate3 with 610 fF. The LTA's zero is a triode nMOS gated from NB with 700 fF.
+       from gate3 with 610 fF, 800 fF once drawn. The LTA's zero is a triode nMOS gated from NB with 700 fF.
      - loop bench, every state: WTA tail loops at least 61.5 degrees on the schematic at every corner.
-       Extracted, WTA2's tail loop has 49.1 degrees at slow_cold with its loser at a rail, still listed
+       Extracted, WTA2's tail loop had 49.1 degrees at slow_cold with its loser at a rail at 610 fF, and
+       has 64.2 degrees at 800 fF
    * - F2
      - A losing LTA drain rested at VSS, so LTA2 overshot C by 175 mV on a spike at slow_cold and LTA1's
        top-of-range step took 2.22 us.
@@ -106,8 +107,8 @@ corner.
      - nMOS clamps hold each losing drain about 0.15 V under the winner's. They draw from T, so the tail
        carries three loads in every state.
      - function bench: 0 wrong picks on the schematic at every corner, and LTA2 overshoots C by about
-       25 mV. Extracted at slow_cold one check misses by 1.3 mV, when A steps to 0 V and max_ab dips (F1's
-       row in the pending list)
+       25 mV. Extracted at slow_cold OUT dipped 21 to 22 mV when A stepped to 0 V, because VGP and NC
+       moved. With 2 pF on VGP in the bias block the dip is 13.4 mV and every corner has 0 wrong picks
    * - F3
      - Settling was 1.95 us at tt before extraction.
      - misses settling after extraction

@@ -162,6 +162,21 @@ via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
 rect("Metal2", TRUNK_X["rdrain"], y_top - LINE / 2, x_cap + 3.5, y_top + LINE / 2)
 via("Metal2", "Metal3", TRUNK_X["rdrain"], y_top)
 
+# VGP decoupling over the NC capacitor, wired the same way: bottom plate to VSS, top plate to VGP
+DECOUPLING = 36.5
+y_decoupling = y_top + 4.0
+y_bottom = free_y(y_decoupling + 2.0)
+place(pcell("cmim", w=um(DECOUPLING), l=um(DECOUPLING)), x_cap, y_decoupling)
+rect("Metal5", x_cap - 2.4, y_bottom - 1.0, x_cap - 0.6, y_bottom + 1.0)
+via("Metal2", "Metal5", x_cap - 1.5, y_bottom, 2, 2)
+rect("Metal2", TRUNK_X["VSS"], y_bottom - LINE / 2, x_cap - 1.5, y_bottom + LINE / 2)
+via("Metal2", "Metal3", TRUNK_X["VSS"], y_bottom, 2)
+y_top = free_y(y_decoupling + DECOUPLING + 3.5)
+rect("TopMetal1", x_cap + 2.0, y_decoupling + DECOUPLING, x_cap + 5.0, y_top + 1.0)
+via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
+rect("Metal2", TRUNK_X["VGP"], y_top - LINE / 2, x_cap + 3.5, y_top + LINE / 2)
+via("Metal2", "Metal3", TRUNK_X["VGP"], y_top)
+
 # port labels on the Metal3 trunks, at their top ends
 for net in PORTS:
     x = TRUNK_X[net]

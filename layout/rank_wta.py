@@ -14,7 +14,7 @@ PNG = os.path.join(ROOT, "doc", "layout_rank_wta.png")
 PORTS = ["Y1", "Y2", "X", "XFB", "TD", "TG", "VDD", "VSS", "NB", "PB", "VGP", "NC", "NBX"]
 WIDE = {"VSS", "VDD"}
 MILLER = 11.5                         # side of each Miller capacitor
-TAIL_CAP = 20.0
+TAIL_CAP = 23.0
 
 drawing = draw.Drawing("rank_wta")
 ly, top, LAYER = drawing.layout, drawing.top, drawing.layers

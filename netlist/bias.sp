@@ -46,6 +46,12 @@ xsink_nc NC NB VSS VSS sg13_lv_nmos w=2u l=40u
 * 150 fF at the drain for 68 deg in the NC loop at 5 to 7 MHz
 xcomp_nc rdrain VSS cap_cmim w=10u l=10u
 
+* vgp decoupling
+* 2 pF. A channel falling 0.3 V pulls VGP through the gate-to-bulk capacitance
+* of the input devices, and NC follows it. Without this capacitor VGP fell 20 mV
+* and WTA2's output dipped 22 mV at slow_cold.
+xdecouple_vgp VGP VSS cap_cmim w=36.5u l=36.5u
+
 * nc offset size
 * This device alone sets NC minus VGP, as a self-cascode under the replica.
 * At tt w=2u l=1u gives 50 mV, w=1u l=1u 75 mV, w=0.5u l=1u 100 mV and

@@ -102,7 +102,8 @@ xtaildiode TD TD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * The zero is a triode pMOS at the sense device's source-gate voltage, so its
 * conductance follows the loop's transconductance over the corners, where an
 * rhigh zero moves against it.
-xtailcap gate3 tailnull cap_cmim w=20u l=20u
+* 800 fF, since 600 fF left WTA2 49 deg at slow_cold once drawn, loser at a rail
+xtailcap gate3 tailnull cap_cmim w=23u l=23u
 xtailnull tailnull gate3 VDD VDD sg13_lv_pmos w=1.2u l=0.75u
 
 * hand-over clamps
