@@ -137,6 +137,9 @@ least input current, and in the LTA it is the stage with the most. A loser only 
 off, so it cannot move the winner's balance. An nMOS clamp fed from T holds each losing LTA drain about 0.15 V under the
 winner's, as the pMOS clamps do for the WTA's losing gates.
 
+Every cell shares the bias block's VGP and NC. A falling input couples into VGP through its input devices,
+and NC follows VGP, so the bias block holds VGP with a 2 pF MIM capacitor to VSS.
+
 ## Setting up and running
 
 The project needs ngspice (45 or newer, with OSDI), KLayout with its Python, the IHP SG13G2 kit under
