@@ -114,7 +114,7 @@ corner.
      - misses settling after extraction
      - The LTA clamps of F2 and the WTA hand-over clamps.
      - step bench: 1.28, 1.32 and 0.91 us on the schematic (tt, slow_cold, fast_hot). Extracted
-       1.46, 1.67 and 0.99 us. The 1 us stretch row is missed
+       1.43, 1.67 and 1.28 us. The 1 us stretch row is missed
    * - F4
      - The NC replica was diode connected, so the fold nodes sat higher than the replica's.
      - under the T headroom budget
@@ -163,7 +163,7 @@ corner.
      - fault not caught by its row
      - The Miller fault patches the netlist and the layout script together and redraws the cell. Every
        follower has at least 55 degrees on the schematic.
-     - loop bench: at least 55.07 degrees on the schematic at fast_hot. Extracted 63.7, 73.0 and 51.0 degrees (tt, slow_cold, fast_hot), and the fault is in the faults check
+     - loop bench: at least 55.07 degrees on the schematic at fast_hot. Extracted 63.8, 75.3 and 52.2 degrees (tt, slow_cold, fast_hot), and the fault is in the faults check
    * - S5
      - The TM pull-downs sat in tm_decoder, which the flow's netlist will replace.
      - an open TM pin could select two gates

@@ -44,9 +44,9 @@ which signoff runs only on cells marked as density tiles, so it did not run on t
 
 | Block | Area | Own row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| rank_lta | 37,894 um2 | follower margin with the drawn bias, at least 50 deg | 80.1 deg | 87.2 deg | 55.7 deg |
-| rank_wta | 39,031 um2 | follower margin as WTA2 with the drawn bias, at least 50 deg | 71.9 deg | 55.4 deg | 59.0 deg |
-| bias | 8,629 um2 | unit current against IBIAS/2, at most 5 % | 1.73 % | 1.09 % | 1.97 % |
+| rank_lta | 37,894 um2 | follower margin with the drawn bias, at least 50 deg | 80.0 deg | 89.0 deg | 55.5 deg |
+| rank_wta | 39,031 um2 | follower margin as WTA2 with the drawn bias, at least 50 deg | 71.5 deg | 75.3 deg | 57.8 deg |
+| bias | 11,621 um2 | unit current against IBIAS/2, at most 5 % | 1.73 % | 1.09 % | 1.97 % |
 
 ## Results
 
@@ -58,13 +58,13 @@ miss their limit, and each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Median picked in every ordering, wrong picks (function) | 0 | 0 | **1** | 0 |
+| Median picked in every ordering, wrong picks (function) | 0 | 0 | 0 | 0 |
 | Selection error, inputs 30 mV apart (dc) | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV |
-| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 16.9 mV | 18.4 mV | not a row |
-| Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.46 us | 1.67 us | 0.99 us |
-| Phase margin, every cell in both states (loop) | at least 50 deg | 63.7 deg | 73.0 deg | 51.0 deg |
-| Phase margin, every tail loop (loop) | at least 50 deg | 53.1 deg | **49.1 deg** | 58.7 deg |
-| Phase margin on the 100 pF test bus (loop_bus) | at least 45 deg | 74.2 deg | 85.2 deg | 60.7 deg |
+| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 23.5 mV | 26.9 mV | not a row |
+| Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.43 us | 1.67 us | 1.28 us |
+| Phase margin, every cell in both states (loop) | at least 50 deg | 63.8 deg | 75.3 deg | 52.2 deg |
+| Phase margin, every tail loop (loop) | at least 50 deg | 65.0 deg | 57.6 deg | 66.6 deg |
+| Phase margin on the 100 pF test bus (loop_bus) | at least 45 deg | 72.8 deg | 83.5 deg | 59.8 deg |
 | Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV |
 | Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA |
 | Supply current at 1.2 V (idd) | at most 40 uA | 38.7 uA | not a row | not a row |
@@ -73,8 +73,7 @@ miss their limit, and each such row stands in `signoff/pending` with its reason.
 | Decoder bench, reset test and flow | | not built yet | | |
 
 The stretch goals are missed. The selection error is 5 mV or less only at tt, and settling takes 1 us or
-less nowhere. The function bench's one miss at slow_cold is a dip of OUT to 21.3 mV under the lower good
-channel, 1.3 mV past its allowance, when A steps to 0 V.
+less nowhere.
 
 The design-review budgets are rows of the configuration as well, and most are still missed on the drawn
 cells (each is listed in `signoff/pending`).
@@ -83,9 +82,9 @@ cells (each is listed in `signoff/pending`).
 |---|---|---|---|---|
 | Offset of LTA1, LTA2 (dc) | within 1.5 mV | 1.05, 1.05 mV | **1.73, 1.73 mV** | **-2.08, -2.61 mV** |
 | Offset of WTA1, WTA2 (dc) | within 1.5 mV | -1.48, **-2.47** mV | **-2.01, -3.62 mV** | **-1.68, -2.24 mV** |
-| Offset sigma of LTA1, WTA1, LTA2, WTA2 (mismatch) | at most 4 mV | 1.72, 3.92, 2.27, 2.84 mV | 1.79, **4.34**, 2.28, 3.23 mV | not a row |
+| Offset sigma of LTA1, WTA1, LTA2, WTA2 (mismatch) | at most 4 mV | 1.56, **4.00**, 1.37, 3.61 mV | 1.65, **4.53**, 1.31, **4.29** mV | not a row |
 | T above the balancing first-stage nodes (dc) | at least 100 mV | **98.8 mV** | **70.6 mV** | **83.8 mV** |
-| Tail crossover over the cell's own highest follower crossover (loop) | printed only | 0.95 | 0.60 | 1.12 |
+| Tail crossover over the cell's own highest follower crossover (loop) | printed only | 0.84 | 0.64 | 0.97 |
 
 The supply current at tt splits by block as the supply_blocks bench of the same run prints it. The bias
 figure counts IBIAS.
