@@ -47,8 +47,8 @@ xsink_nc NC NB VSS VSS sg13_lv_nmos w=2u l=40u
 xcomp_nc rdrain VSS cap_cmim w=10u l=10u
 
 * vgp decoupling
-* 2 pF. A channel falling 0.3 V pulls VGP through the gate-to-bulk capacitance
-* of the input devices, and NC follows it. Without this capacitor VGP fell 20 mV
+* 2 pF. A channel falling 0.3 V pulls VGP down through the input devices,
+* and NC follows it. Without this capacitor VGP fell 20 mV
 * and WTA2's output dipped 22 mV at slow_cold.
 xdecouple_vgp VGP VSS cap_cmim w=36.5u l=36.5u
 
