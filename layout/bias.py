@@ -139,8 +139,7 @@ for net, x, y_line in lines:
     rect("Metal2", x, y_line - LINE / 2, TRUNK_X[net], y_line + LINE / 2)
     via("Metal2", "Metal3", TRUNK_X[net], y_line, columns=2 if net in WIDE else 1)
 
-# NC loop compensation, cap_cmim right of the channel: top plate to rdrain, bottom plate to VSS.
-# Its two Metal2 lines take heights that no device line uses.
+# Capacitors right of the trunks. Their Metal2 lines take heights that no device line uses.
 def free_y(wanted):
     y_free = wanted
     while any(abs(y_free - y_line) < 0.8 for _, _, y_line in lines):
@@ -148,34 +147,29 @@ def free_y(wanted):
     return y_free
 
 
-x_cap = TRUNK_X["VSS"] + 3.0
-y_bottom = free_y(6.0)
-y_cap = y_bottom - 2.0
-place(pcell("cmim", w="10u", l="10u"), x_cap, y_cap)
-rect("Metal5", x_cap - 2.4, y_bottom - 1.0, x_cap - 0.6, y_bottom + 1.0)
-via("Metal2", "Metal5", x_cap - 1.5, y_bottom, 2, 2)
-rect("Metal2", TRUNK_X["VSS"], y_bottom - LINE / 2, x_cap - 1.5, y_bottom + LINE / 2)
-via("Metal2", "Metal3", TRUNK_X["VSS"], y_bottom, 2)
-y_top = free_y(y_cap + 13.5)
-rect("TopMetal1", x_cap + 2.0, y_cap + 10.0, x_cap + 5.0, y_top + 1.0)
-via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
-rect("Metal2", TRUNK_X["rdrain"], y_top - LINE / 2, x_cap + 3.5, y_top + LINE / 2)
-via("Metal2", "Metal3", TRUNK_X["rdrain"], y_top)
+def capacitor(size, y_cap, top_net):
+    """A MIM at x_cap with its bottom plate to VSS by a Metal5 tab on its left, and its top plate to top_net by
+    a TopMetal1 tab over it. Returns the height of the top plate's line."""
+    y_bottom = free_y(y_cap + 2.0)
+    place(pcell("cmim", w=um(size), l=um(size)), x_cap, y_cap)
+    rect("Metal5", x_cap - 2.4, y_bottom - 1.0, x_cap - 0.6, y_bottom + 1.0)
+    via("Metal2", "Metal5", x_cap - 1.5, y_bottom, 2, 2)
+    rect("Metal2", TRUNK_X["VSS"], y_bottom - LINE / 2, x_cap - 1.5, y_bottom + LINE / 2)
+    via("Metal2", "Metal3", TRUNK_X["VSS"], y_bottom, 2)
+    y_top = free_y(y_cap + size + 3.5)
+    rect("TopMetal1", x_cap + 2.0, y_cap + size, x_cap + 5.0, y_top + 1.0)
+    via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
+    rect("Metal2", TRUNK_X[top_net], y_top - LINE / 2, x_cap + 3.5, y_top + LINE / 2)
+    via("Metal2", "Metal3", TRUNK_X[top_net], y_top)
+    return y_top
 
-# VGP decoupling over the NC capacitor, wired the same way: bottom plate to VSS, top plate to VGP
-DECOUPLING = 36.5
-y_decoupling = y_top + 4.0
-y_bottom = free_y(y_decoupling + 2.0)
-place(pcell("cmim", w=um(DECOUPLING), l=um(DECOUPLING)), x_cap, y_decoupling)
-rect("Metal5", x_cap - 2.4, y_bottom - 1.0, x_cap - 0.6, y_bottom + 1.0)
-via("Metal2", "Metal5", x_cap - 1.5, y_bottom, 2, 2)
-rect("Metal2", TRUNK_X["VSS"], y_bottom - LINE / 2, x_cap - 1.5, y_bottom + LINE / 2)
-via("Metal2", "Metal3", TRUNK_X["VSS"], y_bottom, 2)
-y_top = free_y(y_decoupling + DECOUPLING + 3.5)
-rect("TopMetal1", x_cap + 2.0, y_decoupling + DECOUPLING, x_cap + 5.0, y_top + 1.0)
-via("Metal2", "TopMetal1", x_cap + 3.5, y_top, 2, 2)
-rect("Metal2", TRUNK_X["VGP"], y_top - LINE / 2, x_cap + 3.5, y_top + LINE / 2)
-via("Metal2", "Metal3", TRUNK_X["VGP"], y_top)
+
+# NC loop compensation
+x_cap = TRUNK_X["VSS"] + 3.0
+y_top = capacitor(10.0, free_y(6.0) - 2.0, "rdrain")
+
+# VGP decoupling over the NC capacitor
+capacitor(36.5, y_top + 4.0, "VGP")
 
 # port labels on the Metal3 trunks, at their top ends
 for net in PORTS:
