@@ -4,7 +4,7 @@ BENCHES := function dc step loop loop_bus held idd
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all layout results test unit signoff gmb mismatch crossings clean
+.PHONY: all layout results test unit signoff gmb mismatch crossings decoder clean
 
 all: results
 
@@ -33,6 +33,11 @@ mismatch:
 crossings: layout
 	-signoff sim signoff/crossings.toml function dc rank_lta_loop rank_wta_loop bias_unit -j 6 --out build/crossings
 	$(PYTHON) bench/crossings_table.py signoff/crossings.toml build/crossings/spec/values.csv doc/crossings.rst
+
+# routed decoder through the stock flow in build/flow, written out as its SPICE netlist
+decoder:
+	$(PYTHON) flow/run.py build/flow
+	$(PYTHON) flow/write_spice.py build/flow netlist/tm_decoder.sp
 
 test: unit signoff
 
