@@ -8,7 +8,7 @@
 
 * Wire estimates between the cells. The drawn cells carry their own extracted wiring, so only the wires that
 * join them are estimated here.
-.subckt wire_loads MIN_AB MAX_AB MIN_MAXAB_C OUT NB PB VGP NC VSS
+.subckt wire_loads MIN_AB MAX_AB MIN_MAXAB_C OUT NB PB VGP NC SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VSS
 Cwire_min_ab MIN_AB VSS 20f
 Cwire_max_ab MAX_AB VSS 20f
 Cwire_min_maxab_c MIN_MAXAB_C VSS 20f
@@ -17,6 +17,16 @@ Cwire_nb NB VSS 50f
 Cwire_pb PB VSS 50f
 Cwire_vgp VGP VSS 50f
 Cwire_nc NC VSS 50f
+
+* decoder to tmux, outside the flow's extraction
+Cwire_sel0 SEL0 VSS 10f
+Cwire_sel1 SEL1 VSS 10f
+Cwire_sel2 SEL2 VSS 10f
+Cwire_sel3 SEL3 VSS 10f
+Cwire_selb0 SELB0 VSS 10f
+Cwire_selb1 SELB1 VSS 10f
+Cwire_selb2 SELB2 VSS 10f
+Cwire_selb3 SELB3 VSS 10f
 .ends wire_loads
 
 .subckt darmedianvoter A B C OUT TBUS TM0 TM1 IBIAS VDD VSS
@@ -35,5 +45,5 @@ xpulldown TM0 TM1 VDD VSS tm_pulldown
 xdecoder TM0 TM1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VDD VSS tm_decoder
 xtmux OUT min_ab max_ab min_maxab_c sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 TBUS VDD VSS tmux
 
-xwires min_ab max_ab min_maxab_c OUT nb pb vgp nc VSS wire_loads
+xwires min_ab max_ab min_maxab_c OUT nb pb vgp nc sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 VSS wire_loads
 .ends darmedianvoter
