@@ -1,10 +1,11 @@
 CONFIG := signoff/darmedianvoter.toml
 BLOCKS := bias rank_lta rank_wta
-BENCHES := function dc step loop loop_bus held idd
+BENCHES := function dc step loop loop_bus held idd model
+MODEL := build/model/rank_cell.osdi
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all layout results test unit signoff gmb mismatch crossings clean
+.PHONY: all layout model results test unit signoff gmb mismatch crossings clean
 
 all: results
 
@@ -14,8 +15,16 @@ layout: $(BLOCKS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/draw.py layout/png.py
 	$(KLAYOUT) $<
 
+# Verilog-A rank-cell model, compiled by OpenVAF
+model: $(MODEL)
+
+build/model/%.osdi: model/%.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not installed, and the rank-cell model needs it"; exit 1; }
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # voter benches at tt with the drawn blocks extracted, and the table of results
-results: layout
+results: layout model
 	-signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/tt
 	@test -s build/tt/spec/table.md || { echo "no table of results"; exit 1; }
 	@if grep -q "not measured" build/tt/spec/table.md; then grep "not measured" build/tt/spec/table.md; exit 1; fi
@@ -36,11 +45,11 @@ crossings: layout
 
 test: unit signoff
 
-unit:
+unit: model
 	$(PYTHON) -m unittest discover -s tests -v
 
 # each drawn block's own configuration, then the voter's, whose verdict is the last line
-signoff: layout
+signoff: layout model
 	status=0; for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
