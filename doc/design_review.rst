@@ -57,7 +57,7 @@ covers it. The first figure is the schematic's at tt from that bench, unless the
    * - R7
      - A planted fault reruns its row at every corner, and the model bench was the heaviest one.
      - CI time
-     - The model bench is to stay short. Neither the model nor the faults are built yet.
+     - The model bench stays short. Its cell decks take DC points, one AC sweep and one step, and its two voters take 18 DC sweeps in 20 mV steps, in two ngspice runs at once.
      - ``.ci/run`` prints its time: 156 s to 215 s on 8 cores for the whole run
    * - R8
      - A held well's current rises e-fold for every 35 mV of T above 0.55 V at fast_hot.

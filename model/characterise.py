@@ -423,7 +423,7 @@ nlta2 max_ab c min_maxab_c lta2_model
 nwta2 min_ab min_maxab_c out wta2_model
 {VOTER_DRIVE}
 {CONTROL_START}
-* In a DC sweep ngspice accepts the model within reltol of its equation, up to 60 uV at the
+* In a DC sweep ngspice accepts the model within reltol of its equation, tens of microvolts at the
 * header's 1e-4, so this deck alone runs tighter.
 option reltol=1e-6
 {voter_sweeps(supply)}

@@ -53,7 +53,8 @@ which signoff runs only on cells marked as density tiles, so it did not run on t
 Every figure below comes from signoff with rank_lta, rank_wta and bias extracted from their layouts, and the
 other blocks from their netlists, simulated in ngspice with the kit's models by the benches in `bench/`. Each
 was printed by CI's `signoff run signoff/darmedianvoter.toml` on the netlists and layouts committed with this
-table. The mismatch row is 30 seeded samples at each of its corners. Bold figures
+table. The datasheet, `doc/datasheet.md`, gives the same figures with their sources, the model's parameters
+at each corner and the main curves. The mismatch row is 30 seeded samples at each of its corners. Bold figures
 miss their limit, and each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -68,9 +69,11 @@ miss their limit, and each such row stands in `signoff/pending` with its reason.
 | Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV |
 | Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA |
 | Supply current at 1.2 V (idd) | at most 40 uA | 38.7 uA | not a row | not a row |
-| Model against transistors (model) | at most 3 mV | not built yet | | |
-| Production test against direct output (prodtest) | at most 2 mV | not built yet | | |
-| Decoder bench, reset test and flow | | not built yet | | |
+| Model against transistors, DC selection error (model) | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV |
+| Production test through TBUS against direct output (prodtest) | at most 2 mV | 0.0002 mV | 0.00004 mV | 0.0032 mV |
+| Decoder bench failures and reset test unknown outputs (logic) | 0 and 0 | 0 and 0 | | |
+| Routed decoder violations and derate (flow) | 0 and at least 5 % | 0 and 5 % | | |
+| Decoder slack at the slow and fast library corners (flow) | at least 0 ns | | 4.84 ns | 4.37 ns |
 
 The stretch goals are missed. The selection error is 5 mV or less only at tt, and settling takes 1 us or
 less nowhere.
@@ -142,7 +145,8 @@ and NC follows VGP, so the bias block holds VGP with a 2 pF MIM capacitor to VSS
 ## Setting up and running
 
 The project needs ngspice (45 or newer, with OSDI), KLayout with its Python, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 with NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool and comes with the
+`PDK_ROOT`, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with
+NumPy, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool and comes with the
 machine. Its last line is the verdict, and only SIGNOFF PASS on that last line is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
@@ -152,8 +156,11 @@ means that everything that failed stands in `signoff/pending`.
 `.ci/run` installs what is missing, calls `make test`, and prints the pending list and its own run time.
 `make test` runs `signoff/bias.toml`, `signoff/rank_lta.toml` and `signoff/rank_wta.toml` before
 `signoff/darmedianvoter.toml`, so its last line is the voter's verdict. `make layout` draws the blocks,
-`make gmb` prints gmb/gm of an input device at tt, `make mismatch` runs the 30 mismatch samples at tt and
-slow_cold, and `make crossings` runs the crossings outside CI.
+`make model` compiles the Verilog-A rank cell, `make decoder` takes the decoder through the stock flow and
+writes `netlist/tm_decoder.sp` again, `make gmb` prints gmb/gm of an input device at tt, `make mismatch` runs
+the 30 mismatch samples at tt and slow_cold, and `make crossings` runs the crossings outside CI.
+`doc/plots.py` draws the datasheet's plots from the run folders of a whole signoff run, and needs
+matplotlib.
 
 ## Pins
 
@@ -170,9 +177,13 @@ slow_cold, and `make crossings` runs the crossings outside CI.
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one block a file: `rank_lta`, `rank_wta`, `bias`, `tmux`, `tm_decoder`, `tm_pulldown`, and the top `darmedianvoter` |
+| `netlist/` | one block a file: `rank_lta`, `rank_wta`, `bias`, `tmux`, `tm_pulldown`, the top `darmedianvoter`, and `tm_decoder`, written from the routed flow |
 | `layout/` | one drawing script a drawn block, and `png.py` for their pictures |
-| `bench/` | ngspice decks for each row, `measure.py`, which turns their tables into figures, and the crossings table |
+| `bench/` | ngspice decks for each row, `measure.py`, which turns their tables into figures, the production test bench's post and the crossings table |
+| `model/` | the Verilog-A rank cell and `characterise.py`, the model bench |
+| `rtl/`, `verif/` | the decoder in SystemVerilog, and its Icarus bench and reset test |
+| `flow/` | the decoder's set-up for the stock OpenROAD flow, the script that runs it and the one that writes its netlist |
+| `prodtest/` | the production test script and its description |
 | `signoff/` | the locked limits, the voter's and each drawn block's configuration, the crossings configuration and the pending list |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the crossings and the layout pictures |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its plots, the design review, the design failures, the crossings and the layout pictures |
