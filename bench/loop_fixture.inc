@@ -9,7 +9,7 @@ xwta2 x_lta1 x_lta2 x_wta2 feedback_wta2 drive_wta2 gate_wta2 vdd_wta2 0 nb pb v
 xpulldown tm0 tm1 vdd_test 0 tm_pulldown
 xdecoder tm0 tm1 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd_test 0 tm_decoder
 xtmux x_wta2 x_lta1 x_wta1 x_lta2 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 tbus vdd_test 0 tmux
-xwires x_lta1 x_wta1 x_lta2 x_wta2 nb pb vgp nc 0 wire_loads
+xwires x_lta1 x_wta1 x_lta2 x_wta2 nb pb vgp nc sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 0 wire_loads
 
 * supply of each block, for its share of the supply current
 vsupply_bias vdd vdd_bias dc 0

@@ -86,7 +86,8 @@ def fit_line(winner, output, center):
 def fit_width(input1, input2, output, maximum, least=1e-5, most=0.2):
     """Width of the smooth selection that puts it at output, for inputs already offset and scaled.
 
-    An output pulled away from the loser, which no width reaches, gets the least width.
+    An output on the loser's side of the plain maximum or minimum, which no width reaches, gets the least
+    width.
     """
     def error(width):
         return float(smooth_select(input1, input2, width, maximum)) - output

@@ -170,7 +170,8 @@ The `model` bench fits the parameters at each corner from short decks of each ce
 its own load, then runs four model cells and the transistor voter at the same DC points. The parameters
 below come from `signoff sim` of the model bench at each corner, with the drawn cells extracted. Both inputs
 of a cell fit the same within 0.04 mV and 0.0001, so one value stands for both. A width of 0.01 mV is the
-floor of the fit, where the cell's crossover is sharper than any smooth maximum that fits its DC points.
+floor of the fit. In those WTA cells a loser 30 mV below the winner pulls X towards itself, by 0.6 mV
+in WTA1 at tt, while a smooth maximum can only move X away from the loser.
 
 | Corner | Cell | Offset | Gain | Width | tau | Slew rate |
 |---|---|---|---|---|---|---|
