@@ -58,7 +58,7 @@ covers it. The first figure is the schematic's at tt from that bench, unless the
      - A planted fault reruns its row at every corner, and the model bench was the heaviest one.
      - CI time
      - The model bench stays short. Its cell decks take DC points, one AC sweep and one step, and its two voters take 18 DC sweeps in 20 mV steps, in two ngspice runs at once.
-     - ``.ci/run`` prints its time: 156 s to 215 s on 8 cores for the whole run
+     - ``.ci/run`` prints its time: 2184 s on 8 cores for the whole run of 535bb2c, of which the three planted faults of the voter took 936 s
    * - R8
      - A held well's current rises e-fold for every 35 mV of T above 0.55 V at fast_hot.
      - misses held_input_current
@@ -168,7 +168,7 @@ corner.
      - The TM pull-downs sat in tm_decoder, which the flow's netlist will replace.
      - an open TM pin could select two gates
      - The pull-downs are a hand-written cell, tm_pulldown, and the function bench leaves TM open.
-     - function bench with TM open: 0 wrong picks at tt and fast_hot
+     - function bench with TM open: 0 wrong picks at tt and fast_hot, and 0 at all three corners with the routed decoder's netlist in the CI run of 535bb2c
 
 Cases worked without a fault
 ----------------------------

@@ -89,8 +89,7 @@ extracted from their layouts by Magic, and that the test multiplexer, the decode
 simulated from their netlists. The mismatch row takes 30 seeded samples at each of its corners. Bold figures
 miss their limit.
 
-Every figure comes from the CI run of 059eb06, except the model, production test, decoder and flow rows,
-which come from single `signoff sim` runs of those benches as they were committed.
+Every figure comes from the CI run of 535bb2c.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -144,7 +143,8 @@ The worst selection error of each of the 30 mismatch samples at tt and slow_cold
 
 ![Mismatch](mismatch_histogram.png)
 
-`doc/plots.py` draws these four from the run folders of a whole signoff run, and each title names its run.
+`doc/plots.py` drew these four from the run folders of the CI run of 535bb2c, with the drawn cells
+extracted, and each title names that run.
 
 ## Model
 
@@ -168,7 +168,7 @@ and `make model` compiles it with OpenVAF into `build/model/rank_cell.osdi`.
 
 The `model` bench fits the parameters at each corner from short decks of each cell with the bias block and
 its own load, then runs four model cells and the transistor voter at the same DC points. The parameters
-below come from `signoff sim` of the model bench at each corner, with the drawn cells extracted. Both inputs
+below come from the model bench at each corner in the CI run of 535bb2c, with the drawn cells extracted. Both inputs
 of a cell fit the same within 0.04 mV and 0.0001, so one value stands for both. A width of 0.01 mV is the
 floor of the fit. In those WTA cells a loser 30 mV below the winner pulls X towards itself, by 0.6 mV
 in WTA1 at tt, while a smooth maximum can only move X away from the loser.
