@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots, drawn from the run folders of a whole signoff run of the voter.
-
-    python3 doc/plots.py build/signoff/darmedianvoter/spec "CI run of 0123abc"
-
-The second argument names the run in each plot's title, as the datasheet names it beside each figure.
-"""
+"""Datasheet plots, drawn from the run folders of a whole signoff run of the voter."""
 
 import re
 import sys
@@ -23,6 +18,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 SIZE = (5.2, 3.4)
 SOURCE = "drawn cells extracted"
+USAGE = "usage: plots.py SPEC_FOLDER RUN_NAME, with the run's name as each title should give it"
 
 
 def folder(spec, bench, corner):
@@ -154,7 +150,7 @@ def mismatch_histogram(spec, run, out):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     spec, run = Path(argv[1]), argv[2]
     out = Path(__file__).resolve().parent
