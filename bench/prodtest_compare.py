@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, column, read_table, say
+from measure import MeasureError, RANGE_MARGIN, column, read_table, say
 
 ROOT = Path(__file__).resolve().parent.parent
 PRODTEST = ROOT / "prodtest" / "prodtest.py"
@@ -16,7 +16,6 @@ CODES = ("00", "01", "10", "11")
 DIRECT = {"00": "v(out)", "01": "v(xvoter.min_ab)", "10": "v(xvoter.max_ab)", "11": "v(xvoter.min_maxab_c)"}
 INPUTS = (("LTA1", "A"), ("LTA1", "B"), ("WTA1", "A"), ("WTA1", "B"),
           ("LTA2", "max_ab"), ("LTA2", "C"), ("WTA2", "min_ab"), ("WTA2", "min_maxab_c"))
-RANGE_MARGIN = 0.25
 REFERENCE = 0.6
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from measure import MeasureError, column, median3, read_table, spaced, RANGE_MARGIN, SPACING  # noqa: E402
+from measure import MeasureError, column, median3, read_table, say, spaced, RANGE_MARGIN, SPACING  # noqa: E402
 
 OSDI = Path("build/model/rank_cell.osdi")
 TOP_NETLIST = Path("netlist/darmedianvoter.sp")
@@ -264,14 +264,16 @@ def run_decks(folder, decks):
         raise MeasureError("; ".join(failures))
 
 
+OPERATING_POINT = ROOT / "bench" / "operating_point.inc"
+
+
 def kit_lines(header, netlist):
-    return f".include {header}\n.include {netlist}\n"
+    return f".include {header}\n.include {netlist}\n.include {OPERATING_POINT}\n"
 
 
 CONTROL_START = """.control
 set wr_singlescale
 set wr_vecnames
-optran 1 1 1 100n 50u 0
 """
 
 
@@ -415,6 +417,7 @@ def model_voter_deck(header, osdi, rows, supply):
 pre_osdi {osdi}
 .endc
 .include {header}
+.include {OPERATING_POINT}
 
 {chr(10).join(cards)}
 
@@ -491,12 +494,6 @@ def voter_points(*folders):
         for name in ("v(source_a)", "v(source_b)", "v(source_c)", "v(out)"):
             joined.setdefault(name, []).append(column(table, name, path))
     return {name: np.concatenate(parts) for name, parts in joined.items()}
-
-
-def say(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
 
 
 def top_without_includes(path):
