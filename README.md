@@ -53,9 +53,11 @@ which signoff runs only on cells marked as density tiles, so it did not run on t
 Every figure below comes from signoff with rank_lta, rank_wta and bias extracted from their layouts, and the
 other blocks from their netlists, simulated in ngspice with the kit's models by the benches in `bench/`. Each
 was printed by `signoff run signoff/darmedianvoter.toml` in the CI run of 535bb2c, whose netlists and
-layouts are those committed with this table. The datasheet, `doc/datasheet.md`, gives the same figures with their sources, the model's parameters
-at each corner and the main curves. The mismatch row is 30 seeded samples at each of its corners. Bold figures
-miss their limit, and each such row stands in `signoff/pending` with its reason.
+layouts are those committed with this table. The model row holds the Verilog-A model against those
+extracted cells, and the decoder rows come from the RTL in Icarus and from the OpenROAD flow. The datasheet,
+`doc/datasheet.md`, gives the same figures with their sources, the model's parameters at each corner and the
+main curves. The mismatch row is 30 seeded samples at each of its corners. Bold figures miss their limit, and
+each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
