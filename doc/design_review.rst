@@ -135,6 +135,12 @@ corner.
      - The function bench starts every rank output at 0 V and at VDD with the supply up, and judges
        OUT and every cell at the end.
      - function bench: both runs give 0 wrong picks and 0 cell misses at every corner, extracted
+   * - F7
+     - The documents claimed power-up, spikes and selection error beyond the benches' conditions, and
+       allowed a tied TBUS.
+     - misleads a user
+     - The README and the datasheet name each bench's conditions and ask for TBUS open.
+     - Documents only
    * - S1
      - Every loop case held the loser 0.1 V away, while a WTA loser more than 0.12 V below saturates its
        fold sink and lowers the T pole.
@@ -175,6 +181,6 @@ Cases worked without a fault
 
 The review also worked through the polarity of both cells and of the folded tail loop, the median in all six
 orderings, a loser 30 mV away switching its second stage off, junction leakage through 10 kOhm, the tail
-reserve, the supply-current count, power-up with IBIAS arriving late, the hand-over between second stages,
-the test multiplexer with its gates at mid-rail, and a spiking channel. The function bench covers the
-orderings, power-up, and the stuck and spiking channels.
+reserve, the supply-current count, the hand-over between second stages, and the test multiplexer with its
+gates at mid-rail. The function bench covers the orderings, power-up with IBIAS present from the start of the
+ramp, stuck channels and its own spikes.

@@ -61,9 +61,9 @@ each such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Median picked in every ordering, wrong picks (function) | 0 | 0 | 0 | 0 |
-| Selection error, inputs 30 mV apart (dc) | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV |
-| Selection error under mismatch, mean plus 3 sigma, 30 samples (mismatch) | at most 30 mV | 23.5 mV | 26.9 mV | not a row |
+| Median picked in every ordering, with stuck channels and the bench's own spikes, wrong picks (function) | 0 | 0 | 0 | 0 |
+| Selection error, inputs 30 mV apart, one swept and two at fixed levels (dc) | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV |
+| Selection error under mismatch, mean plus 3 sigma, 30 samples, one input swept and two at the range's ends (mismatch) | at most 30 mV | 23.5 mV | 26.9 mV | not a row |
 | Settling to 5 mV after a 200 mV step (step) | at most 2 us | 1.43 us | 1.67 us | 1.28 us |
 | Phase margin, every cell in both states (loop) | at least 50 deg | 63.8 deg | 75.3 deg | 52.2 deg |
 | Phase margin, every tail loop (loop) | at least 50 deg | 65.0 deg | 57.6 deg | 66.6 deg |
@@ -71,11 +71,26 @@ each such row stands in `signoff/pending` with its reason.
 | Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV |
 | Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA |
 | Supply current at 1.2 V (idd) | at most 40 uA | 38.7 uA | not a row | not a row |
-| Model against transistors, DC selection error (model) | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV |
+| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | not built | not built | not built |
+| Model against transistors, DC selection error, one swept and two at fixed levels (model) | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV |
 | Production test through TBUS against direct output (prodtest) | at most 2 mV | 0.0002 mV | 0.00004 mV | 0.0032 mV |
 | Decoder bench failures and reset test unknown outputs (logic) | 0 and 0 | 0 and 0 | | |
 | Routed decoder violations and derate (flow) | 0 and at least 5 % | 0 and 5 % | | |
 | Decoder slack at the slow and fast library corners (flow) | at least 0 ns | | 4.84 ns | 4.37 ns |
+
+The dc and model benches sweep one input across the range while the other two sit at two of 0.25 V, VDD/2
+and VDD-0.25 V, and the mismatch bench puts them at the two ends only. So no point has both other inputs near
+the median. Three inputs each 30 mV from the next give a larger selection error, and a larger difference
+between the model and the transistors, than these sweeps show, and no bench sweeps that case yet.
+
+The function bench ramps the supply from 0 in 10 us with IBIAS at 1 uA throughout, and judges the picks 10 us
+after the ramp ends. OUT is not valid at the end of the ramp, and it stays wrong for longer when IBIAS ramps
+up with the supply, so a system must wait before it trusts OUT after power-up. The start-up row has no bench
+yet, and it stands in `signoff/pending` as not built.
+
+The function bench's spikes last 0.5 us, start from inputs 0.3 V apart, and move the median at most to a
+neighbouring channel. A spike across the median can carry OUT past the new median, outside both good
+channels, before it settles, and no row limits that excursion.
 
 The stretch goals are missed. The selection error is 5 mV or less only at tt, and settling takes 1 us or
 less nowhere.
@@ -173,7 +188,7 @@ matplotlib.
 | OUT | analog out | | the median, loaded with 2 pF |
 | IBIAS | current in | 1 uA into the pin | fed from VDD, so the supply current counts it |
 | TM0, TM1 | static digital in | 0 or VDD | weak pull-downs, so open pins select OUT |
-| TBUS | analog out | | test bus through a 10 kOhm isolation resistor, up to 100 pF of tester |
+| TBUS | analog out | | test bus through a 10 kOhm isolation resistor, up to 100 pF of tester, open in the product |
 
 ## Files
 

@@ -35,12 +35,19 @@ isolation resistor, and its decoder is standard cells routed by the kit's OpenRO
 
 Feed 1 uA into IBIAS, drive A, B and C from sources of up to 10 kOhm, and take OUT into the ADC. OUT is
 specified with 2 pF of load. Leave TM0 and TM1 open or tie them to VSS in the product. Their weak pull-downs
-then select code 00, which puts OUT on the bus, so no inner node is loaded.
+then select code 00, which puts OUT on the bus, so no inner node is loaded. Leave TBUS open in the product.
+Under code 00 OUT reaches TBUS through the transmission gate and the 10 kOhm isolation resistor, so a pad
+tied to VSS or a shared bus draws current from OUT and pulls it away from the median. The benches leave
+TBUS open with only its pad's 1 pF, except the two that load it with a tester's 100 pF.
 
-At tt, slow_cold and fast_hot the function bench ramps the supply from 0 in 10 us and finds every pick
-right from then on. With ss devices, bcs passives and 125 C, a crossing outside the three corners, the bias
-lines still move 10 us after the ramp, and 2 us after it LTA1's output was 21.5 mV under its input. A system
-should let the bias settle before it trusts OUT after power-up. `doc/failures.rst` has the details.
+At tt, slow_cold and fast_hot the function bench ramps the supply from 0 in 10 us with IBIAS at 1 uA
+throughout, and judges the picks 10 us after the ramp ends, where every pick is right. OUT is not valid at
+the end of the ramp. It is still on its way to the median then, and it stays wrong for longer when IBIAS
+ramps up together with the supply, because PB and NB then charge the gates of the long-channel mirror
+devices from the bias block's own branch currents. A system must wait after power-up before it trusts OUT.
+The specification's start-up row has no bench yet and stands in `signoff/pending` as not built. With ss
+devices, bcs passives and 125 C, a crossing outside the three corners, the bias lines still move 10 us after
+the ramp, and 2 us after it LTA1's output was 21.5 mV under its input. `doc/failures.rst` has the details.
 
 An input held at VDD or at 0 V is outvoted like any other fault. The current into such an input stays under
 1 uA at 125 C, because rhigh series resistors limit the current into each input well.
@@ -54,7 +61,7 @@ An input held at VDD or at 0 V is outvoted like any other fault. The current int
 | OUT | analog out | | the median, 2 pF of load |
 | IBIAS | current in | 1 uA into the pin | counted in the supply current when fed from VDD |
 | TM0, TM1 | static digital in | 0 or VDD | weak pull-downs, so open pins select OUT |
-| TBUS | analog out | | test bus through a 10 kOhm isolation resistor, up to 100 pF of tester |
+| TBUS | analog out | | test bus through a 10 kOhm isolation resistor, up to 100 pF of tester, open in the product |
 
 ## Operating conditions
 
@@ -93,9 +100,9 @@ Every figure comes from the CI run of 535bb2c.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Wrong picks, every ordering, stuck and spiking channels | 0 | 0 | 0 | 0 | extracted |
-| Selection error, inputs 30 mV apart | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV | extracted |
-| Selection error under mismatch, mean plus 3 sigma | at most 30 mV | 23.5 mV | 26.9 mV | not a row | extracted |
+| Wrong picks, every ordering, stuck channels and the function bench's spikes | 0 | 0 | 0 | 0 | extracted |
+| Selection error, inputs 30 mV apart, one swept and two at fixed levels | at most 10 mV | 3.52 mV | 5.05 mV | 5.85 mV | extracted |
+| Selection error under mismatch, mean plus 3 sigma, one swept and two at the range's ends | at most 30 mV | 23.5 mV | 26.9 mV | not a row | extracted |
 | Settling to 5 mV after a 200 mV step | at most 2 us | 1.43 us | 1.67 us | 1.28 us | extracted |
 | Phase margin, every cell in both states | at least 50 deg | 63.8 deg | 75.3 deg | 52.2 deg | extracted |
 | Phase margin, every tail loop | at least 50 deg | 65.0 deg | 57.6 deg | 66.6 deg | extracted |
@@ -103,13 +110,23 @@ Every figure comes from the CI run of 535bb2c.
 | Selection error, one input held at 0 V or VDD | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV | extracted |
 | Current into a held input, at 1.08 V and 1.32 V | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA | extracted |
 | Supply current at 1.2 V | at most 40 uA | 38.7 uA | not a row | not a row | extracted |
-| Model against transistors, DC selection error | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV | model and extracted |
+| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | not built | not built | not built | no bench |
+| Model against transistors, DC selection error, one swept and two at fixed levels | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV | model and extracted |
 | Offset and gain through TBUS against the cell's own output | at most 2 mV | 0.0002 mV | 0.00004 mV | 0.0032 mV | extracted |
 | Decoder bench, failed checks | 0 | 0 | | | RTL |
 | Decoder reset test, unknown outputs | 0 | 0 | | | RTL |
 | Routed decoder, violations | 0 | 0 | | | flow |
 | Derate in timing | at least 5 % | 5 % | | | flow |
 | Worst setup or hold slack, slow and fast library corners | at least 0 ns | | 4.84 ns | 4.37 ns | flow |
+
+The dc and model benches sweep one input across the range while the other two sit at two of 0.25 V, VDD/2
+and VDD-0.25 V, and the mismatch bench puts them at the two ends only. So no point has both other inputs near
+the median. Three inputs each 30 mV from the next give a larger selection error, and a larger difference
+between the model and the transistors, than these sweeps show, and no bench sweeps that case yet.
+
+The function bench's spikes last 0.5 us, start from inputs 0.3 V apart, and move the median at most to a
+neighbouring channel. A spike across the median can carry OUT past the new median, outside both good
+channels, before it settles, and no row limits that excursion.
 
 The stretch goals, a selection error of 5 mV and settling within 1 us, are missed. The decoder's rows are one
 run each, and its slack comes from the flow's own slow and fast libraries, which the voter's corners do not
