@@ -141,6 +141,12 @@ corner.
      - misleads a user
      - The README and the datasheet name each bench's conditions and ask for TBUS open.
      - Documents only
+   * - F8
+     - The documents called the start-up row not built, though the voter as drawn misses it at slow_cold
+       and fast_hot.
+     - misleads a user
+     - The pending list and both results tables call it missed, with no bench.
+     - Documents only
    * - S1
      - Every loop case held the loser 0.1 V away, while a WTA loser more than 0.12 V below saturates its
        fold sink and lowers the T pole.

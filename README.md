@@ -71,7 +71,7 @@ each such row stands in `signoff/pending` with its reason.
 | Selection error, one input held at 0 V or VDD (held) | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV |
 | Current into a held input, at 1.08 V and 1.32 V (held) | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA |
 | Supply current at 1.2 V (idd) | at most 40 uA | 38.7 uA | not a row | not a row |
-| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | not built | not built | not built |
+| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | no bench | missed, no bench | missed, no bench |
 | Model against transistors, DC selection error, one swept and two at fixed levels (model) | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV |
 | Production test through TBUS against direct output (prodtest) | at most 2 mV | 0.0002 mV | 0.00004 mV | 0.0032 mV |
 | Decoder bench failures and reset test unknown outputs (logic) | 0 and 0 | 0 and 0 | | |
@@ -85,8 +85,9 @@ between the model and the transistors, than these sweeps show, and no bench swee
 
 The function bench ramps the supply from 0 in 10 us with IBIAS at 1 uA throughout, and judges the picks 10 us
 after the ramp ends. OUT is not valid at the end of the ramp, and it stays wrong for longer when IBIAS ramps
-up with the supply, so a system must wait before it trusts OUT after power-up. The start-up row has no bench
-yet, and it stands in `signoff/pending` as not built.
+up with the supply, so a system must wait before it trusts OUT after power-up. The voter as drawn misses the
+start-up row at slow_cold and fast_hot, where OUT is still closing on the median 20 us after a 1 us ramp of
+VDD and IBIAS. The row has no bench yet, and it stands in `signoff/pending` as missed.
 
 The function bench's spikes last 0.5 us, start from inputs 0.3 V apart, and move the median at most to a
 neighbouring channel. A spike across the median can carry OUT past the new median, outside both good

@@ -41,13 +41,15 @@ tied to VSS or a shared bus draws current from OUT and pulls it away from the me
 TBUS open with only its pad's 1 pF, except the two that load it with a tester's 100 pF.
 
 At tt, slow_cold and fast_hot the function bench ramps the supply from 0 in 10 us with IBIAS at 1 uA
-throughout, and judges the picks 10 us after the ramp ends, where every pick is right. OUT is not valid at
-the end of the ramp. It is still on its way to the median then, and it stays wrong for longer when IBIAS
-ramps up together with the supply, because PB and NB then charge the gates of the long-channel mirror
-devices from the bias block's own branch currents. A system must wait after power-up before it trusts OUT.
-The specification's start-up row has no bench yet and stands in `signoff/pending` as not built. With ss
-devices, bcs passives and 125 C, a crossing outside the three corners, the bias lines still move 10 us after
-the ramp, and 2 us after it LTA1's output was 21.5 mV under its input. `doc/failures.rst` has the details.
+throughout, and judges the picks 10 us after the ramp ends, where every pick is right. OUT is not valid at the
+end of the ramp. It is still on its way to the median then, and it stays wrong for longer when IBIAS ramps up
+together with the supply, because PB and NB then charge the gates of the long-channel mirror devices from the
+bias block's own branch currents. A system must wait after power-up before it trusts OUT. The voter as drawn
+misses the specification's start-up row at slow_cold and fast_hot, where OUT is still closing on the median
+20 us after a 1 us ramp of VDD and IBIAS. The row has no bench yet and stands in `signoff/pending` as missed.
+With ss devices, bcs passives and 125 C, a crossing outside the three corners, the bias lines still move 10 us
+after the ramp, and 2 us after it LTA1's output was 21.5 mV under its input. `doc/failures.rst` has the
+details.
 
 An input held at VDD or at 0 V is outvoted like any other fault. The current into such an input stays under
 1 uA at 125 C, because rhigh series resistors limit the current into each input well.
@@ -110,7 +112,7 @@ Every figure comes from the CI run of 535bb2c.
 | Selection error, one input held at 0 V or VDD | at most 20 mV | 7.08 mV | 6.48 mV | 10.5 mV | extracted |
 | Current into a held input, at 1.08 V and 1.32 V | at most 5 uA | not a row | not a row | 0.41 uA, 0.61 uA | extracted |
 | Supply current at 1.2 V | at most 40 uA | 38.7 uA | not a row | not a row | extracted |
-| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | not built | not built | not built | no bench |
+| Start-up after a 1 us supply ramp, OUT within 5 mV of the median | at most 20 us | no bench | missed, no bench | missed, no bench | no bench |
 | Model against transistors, DC selection error, one swept and two at fixed levels | at most 3 mV | 0.88 mV | 1.39 mV | 0.90 mV | model and extracted |
 | Offset and gain through TBUS against the cell's own output | at most 2 mV | 0.0002 mV | 0.00004 mV | 0.0032 mV | extracted |
 | Decoder bench, failed checks | 0 | 0 | | | RTL |
